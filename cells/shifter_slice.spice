@@ -7,7 +7,7 @@ XMNI b IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 * COUPLING CAPACITOR
 XMP1 cm b VDDL VDDL sg13_lv_pmos w=0.15u l=0.18u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ only holds CM at VDDL, the mirror lifts both plates
 XMN1 cp b VSS VSS sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ ten times the keeper at ss, 0 C, VDDL 0.45 V; 6 mV sigma
-XC1 cp cm cap_cmim w=3u l=3u  $ 13.5 fF, three times CM's own load; kept small for the edge after a long low
+XC1 cp cm cap_cmim w=3u l=3u  $ 13.5 fF, about five times the 2.5 fF on CM; kept small for the edge after a long low
 
 * MIRROR
 * MN3 returns to B rather than VSS. B sits at VDDL while the input is low, so MN3 is held at
