@@ -1,0 +1,29 @@
+detector trips, quasi-static VDDL ramp up and down
+
+* SUPPLIES AND REFERENCE
+* VDDL climbs at 0.6 mV/us through both trips at every corner and only then goes on to {vddl}.
+* Halving that slope moves each trip by less than 1 mV.
+.param top={max(vddl, 0.6)}
+vddh vddh 0 pwl(0 0 1u {vdd})
+vddl vddl 0 pwl(0 0 20u 0 1020u 0.6 1040u {top} 1060u {top} 1080u 0.6 2080u 0)
+vref vref_source 0 0.2
+rref vref_source vref 10k
+
+* BLOCKS UNDER TEST
+xbias vbp bias_ok vddh 0 bias_ref
+xdetector vddl vref vbp bias_ok vddl_ok vddh 0 vddl_detector
+xclamp 0 vddl_ok iso pre_n vddh 0 iso_clamp
+
+* SIMULATION
+* Tight truncation control, because the kit's MOS models otherwise stop some mismatch samples
+* with 'timestep too small' at the power-up or at a trip.
+.option trtol=1 chgtol=1e-16
+.save v(vddl) v(vddl_ok)
+.tran 0.5u 2100u
+
+* TRIPS
+* The first crossings count, so a VDDL_OK pulse during power-up reads as a trip at 0 V.
+.meas tran rise_v find v(vddl) when v(vddl_ok)={vdd/2} rise=1
+.meas tran fall_v find v(vddl) when v(vddl_ok)={vdd/2} fall=1
+.meas tran hyst_mv param='(rise_v-fall_v)*1000'
+.end

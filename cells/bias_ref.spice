@@ -1,0 +1,47 @@
+* bias_ref: self-biased nA reference on VDDH
+.subckt bias_ref VBP BIAS_OK VDDH VSS
+
+* PMOS MIRROR
+XMP1 VBP VBP VDDH VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long PMOS matches well and leaks little at ff_hot
+XMP2 vbn VBP VDDH VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* NMOS PAIR, RATIO 4
+* lv NMOS matches poorly at nA, so the pair that sets nUt ln(4) gets the large gate area and the
+* mirror, whose error counts the same, is PMOS.
+XMN1 vbn vbn VSS VSS bias_nstack w=2u
+XMN2 VBP vbn src VSS bias_nstack w=8u
+
+* SOURCE RESISTOR
+XR1 src r1 VSS rppd w=0.5u l=1750u  $ 8 MOhm in all, about 9 nA a branch at tt
+XR2 r1 r2 VSS rppd w=0.5u l=1750u
+XR3 r2 r3 VSS rppd w=0.5u l=1750u
+XR4 r3 r4 VSS rppd w=0.5u l=1750u
+XR5 r4 r5 VSS rppd w=0.5u l=1750u
+XR6 r5 r6 VSS rppd w=0.5u l=1750u
+XR7 r6 r7 VSS rppd w=0.5u l=1750u
+XR8 r7 r8 VSS rppd w=0.5u l=1750u
+XR9 r8 VSS VSS rppd w=0.5u l=1750u
+
+* START-UP
+XMS1 BIAS_OK VBP VDDH VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ charges BIAS_OK once the loop runs
+XMS2 BIAS_OK VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ off, leaks BIAS_OK low when the loop is dead
+XMS3 vbn BIAS_OK VDDH VDDH sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ injects into vbn until BIAS_OK is up
+XCS BIAS_OK VSS cap_cmim w=6u l=6u  $ holds BIAS_OK low while VDDH ramps
+
+* estimated wire loads
+Cw_vbp VBP VSS 2f
+Cw_vbn vbn VSS 2f
+.ends bias_ref
+
+* Eight short NMOS in series. The halo of each device keeps the threshold of the stack up, so it
+* stays in saturation at a few nA at ff_hot, where a single long device would not.
+.subckt bias_nstack D G S B w=2u
+XM1 D G n1 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM2 n1 G n2 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM3 n2 G n3 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM4 n3 G n4 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM5 n4 G n5 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM6 n5 G n6 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM7 n6 G n7 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM8 n7 G S B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+.ends bias_nstack

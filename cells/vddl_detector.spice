@@ -1,0 +1,106 @@
+* vddl_detector: VDDL divider and hysteretic comparator on VDDH
+.subckt vddl_detector VDDL VREF VBP BIAS_OK VDDL_OK VDDH VSS
+
+* DIVIDER
+* Thirty-six equal rhigh units, eleven above the switched segment, three in it and twenty-two
+* below the tap. rhigh needs a fifth of the squares of rppd, and its temperature coefficient
+* cancels in the ratio.
+XRD01 VDDL d01 VSS rhigh w=0.5u l=131u  $ 425 kOhm at tt, about 50 nA for the string at ff_hot and 0.5 V
+XRD02 d01 d02 VSS rhigh w=0.5u l=131u
+XRD03 d02 d03 VSS rhigh w=0.5u l=131u
+XRD04 d03 d04 VSS rhigh w=0.5u l=131u
+XRD05 d04 d05 VSS rhigh w=0.5u l=131u
+XRD06 d05 d06 VSS rhigh w=0.5u l=131u
+XRD07 d06 d07 VSS rhigh w=0.5u l=131u
+XRD08 d07 d08 VSS rhigh w=0.5u l=131u
+XRD09 d08 d09 VSS rhigh w=0.5u l=131u
+XRD10 d09 d10 VSS rhigh w=0.5u l=131u
+XRD11 d10 seg VSS rhigh w=0.5u l=131u
+XRD12 seg d12 VSS rhigh w=0.5u l=131u
+XRD13 d12 d13 VSS rhigh w=0.5u l=131u
+XRD14 d13 tap VSS rhigh w=0.5u l=131u
+XRD15 tap d15 VSS rhigh w=0.5u l=131u
+XRD16 d15 d16 VSS rhigh w=0.5u l=131u
+XRD17 d16 d17 VSS rhigh w=0.5u l=131u
+XRD18 d17 d18 VSS rhigh w=0.5u l=131u
+XRD19 d18 d19 VSS rhigh w=0.5u l=131u
+XRD20 d19 d20 VSS rhigh w=0.5u l=131u
+XRD21 d20 d21 VSS rhigh w=0.5u l=131u
+XRD22 d21 d22 VSS rhigh w=0.5u l=131u
+XRD23 d22 d23 VSS rhigh w=0.5u l=131u
+XRD24 d23 d24 VSS rhigh w=0.5u l=131u
+XRD25 d24 d25 VSS rhigh w=0.5u l=131u
+XRD26 d25 d26 VSS rhigh w=0.5u l=131u
+XRD27 d26 d27 VSS rhigh w=0.5u l=131u
+XRD28 d27 d28 VSS rhigh w=0.5u l=131u
+XRD29 d28 d29 VSS rhigh w=0.5u l=131u
+XRD30 d29 d30 VSS rhigh w=0.5u l=131u
+XRD31 d30 d31 VSS rhigh w=0.5u l=131u
+XRD32 d31 d32 VSS rhigh w=0.5u l=131u
+XRD33 d32 d33 VSS rhigh w=0.5u l=131u
+XRD34 d33 d34 VSS rhigh w=0.5u l=131u
+XRD35 d34 d35 VSS rhigh w=0.5u l=131u
+XRD36 d35 VSS VSS rhigh w=0.5u l=131u
+
+* HYSTERESIS
+* Shorting the segment once VDDL_OK is high raises the ratio from 22/36 to 22/33, so the falling
+* trip sits 8% below the rising one at every corner. A switch in series with the input would
+* leave the gate floating for a moment at each change.
+XMSW seg VDDL_OK tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 1.3 MOhm
+
+* DIVIDER COMPENSATION
+* Capacitive divider at the tap, sized above the inverse resistor ratio to carry the
+* self-capacitance of the string and the input pair as well.
+XCTA tap VDDL cap_cmim w=25u l=16u
+XCTS tap VSS cap_cmim w=14u l=12.5u
+
+* INPUT PAIR
+* The tap side has two units against one on VREF, about 20 mV of built-in offset, so that equal
+* inputs read as VDDL absent (VDDL and VREF both at 0 V while VREF is late).
+XMT tail VBP VDDH VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT2 tail VBP VDDH VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA1 da tap tail VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 um2 a unit for offset, bulk on VDDH for headroom
+XMA2 da tap tail VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB db VREF tail VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* LOAD MIRROR
+* A small diode on each side holds the gain of the first stage near 20. At full gain the output
+* pole lags a slow ramp by several microseconds and shifts both trips by a few mV.
+XLB db db VSS VSS detector_nstack w=2u
+XLA da db VSS VSS detector_nstack w=2u
+XGB db db VSS VSS detector_nstack w=0.3u  $ a seventh of the mirror
+XGA da da VSS VSS detector_nstack w=0.3u
+
+* SECOND STAGE
+XMN5 o2 da VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP5 o2 VBP VDDH VDDH sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the unit current, for the wake time
+
+* OUTPUT
+* VDDL_OK stays low until the bias reference reports that it runs.
+XMP6 ok_n o2 VDDH VDDH sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP7 ok_n BIAS_OK VDDH VDDH sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN6 ok_n o2 nand_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN7 nand_mid BIAS_OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP8 VDDL_OK ok_n VDDH VDDH sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN8 VDDL_OK ok_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* estimated wire loads
+Cw_tap tap VSS 2f
+Cw_da da VSS 1f
+Cw_db db VSS 1f
+Cw_o2 o2 VSS 1f
+Cw_ok VDDL_OK VSS 2f
+.ends vddl_detector
+
+* Eight short NMOS in series. The halo of each device keeps the threshold of the stack up, so
+* the mirror stays in saturation at a few nA at ff_hot, where a single long device would not.
+.subckt detector_nstack D G S B w=2u
+XM1 D G n1 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM2 n1 G n2 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM3 n2 G n3 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM4 n3 G n4 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM5 n4 G n5 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM6 n5 G n6 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM7 n6 G n7 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+XM8 n7 G S B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+.ends detector_nstack
