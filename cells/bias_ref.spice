@@ -28,6 +28,11 @@ XMS2 BIAS_OK VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 XMS3 vbn BIAS_OK VDDH VDDH sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ injects into vbn until BIAS_OK is up
 XCS BIAS_OK VSS cap_cmim w=6u l=6u  $ holds BIAS_OK low while VDDH ramps
 
+* LOOP COMPENSATION
+* Above about 30 kHz the self-capacitance of the resistor string shorts the degeneration, and the
+* loop gain rises towards the pair ratio. A slow pole on vbn keeps the start-up from ringing for 15 us.
+XCN vbn VSS cap_cmim w=24u l=24u
+
 * estimated wire loads
 Cw_vbp VBP VSS 2f
 Cw_vbn vbn VSS 2f

@@ -63,9 +63,15 @@ XMA1 da tap tail VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA2 da tap tail VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB db VREF tail VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* KEEP-ALIVE
+* A tenth of the tail into each side keeps db from collapsing while VDDL is absent, which halves
+* the rising decision time. The two currents cancel at the balance point.
+XMKA da VBP VDDH VDDH sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMKB db VBP VDDH VDDH sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
 * LOAD MIRROR
-* A small diode on each side holds the gain of the first stage near 20. At full gain the output
-* pole lags a slow ramp by several microseconds and shifts both trips by a few mV.
+* A small diode on each side keeps the gain of the first stage to a few tens. At full gain the
+* output pole lags a slow ramp by several microseconds and shifts both trips by a few mV.
 XLB db db VSS VSS detector_nstack w=2u
 XLA da db VSS VSS detector_nstack w=2u
 XGB db db VSS VSS detector_nstack w=0.3u  $ a seventh of the mirror
@@ -75,14 +81,25 @@ XGA da da VSS VSS detector_nstack w=0.3u
 XMN5 o2 da VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP5 o2 VBP VDDH VDDH sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the unit current, for the wake time
 
+* VDDL FLOOR
+* low_n is high while VDDL sits below about 0.03 V (ff_hot) to 0.2 V (ss_cold), well under the
+* trip. It holds VDDL_OK low while both comparator inputs are near 0 V (VDDL absent and VREF late),
+* where the pair runs out of headroom and the built-in offset alone no longer decides.
+XMP9 low_n VBP VDDH VDDH sg13_lv_pmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ a third of the unit current
+XMN9 low_n VDDL VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ low threshold, leaks a third of XMP9 at ff_hot
+XCL low_n VDDH cap_cmim w=4u l=4u  $ carries low_n up with VDDH before the bias runs
+
 * OUTPUT
 * VDDL_OK stays low until the bias reference reports that it runs.
 XMP6 ok_n o2 VDDH VDDH sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP7 ok_n BIAS_OK VDDH VDDH sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN6 ok_n o2 nand_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN7 nand_mid BIAS_OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP8 VDDL_OK ok_n VDDH VDDH sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP8 nor_mid ok_n VDDH VDDH sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP10 VDDL_OK low_n nor_mid VDDH sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN8 VDDL_OK ok_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN10 VDDL_OK low_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCOK VDDL_OK VSS cap_cmim w=4u l=4u  $ outweighs the PMOS gates of the clamp, which couple VDDL_OK to VDDH below 0.5 V
 
 * estimated wire loads
 Cw_tap tap VSS 2f
