@@ -1,0 +1,44 @@
+# Changes to the architecture
+
+The bank follows the plan (the Flusi architecture, revised after its first design review) except where listed here. Each change came out of the first cut on transistors or out of the second review of the plan.
+
+## Shifter slice
+
+| Change | Plan | Now | Why |
+|---|---|---|---|
+| Mirror enable | MN3 (gate A) from the mirror to VSS, in series with MN4 (gate D) | MN3's source returns to B instead of VSS | B sits at VDDL while the input is low, so MN3 is held at Vgs = -VDDL and the mirror draws no leakage in standby. B falls with a rising input, which is exactly when the mirror must run. The budget line "MN3 times one plus the mirror ratio" no longer applies. |
+| Plate short | none | NMOS between CP and CM, gated by a local inverter of PRE_N | While VDDL is absent the plates are shorted, so C cannot keep its charge through a collapse. Without it, a collapse at VDDL 1.0 V with IN high and a quick re-wake with IN low drives CM to -0.9 V under MP1's 1.0 V gate (1.9 V across MP1). With its gate at 0 V in normal operation the device only bleeds CM from about -0.5 V up to one threshold below ground after a falling input, which leaves MN2 off. |
+| INV_L1 NMOS | short | 0.3/0.5 um | lv NMOS has its lowest threshold near L = 0.5 um, so this length gives the most current at a 0.45 V gate. It is the largest leakage term of the slice (3.8 nA at ff, 85 C) and stays within the slice's share. |
+| Keeper | one weak PMOS gated by D | a small PMOS switch gated by D in series with two 0.15/10 um PMOS whose gates are grounded | A single device weak enough for MN1 to win at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V loads D too much. The long pair sets the current (0.27 uA at ss, 0 C), the switch keeps the gate on D small. |
+| Pull-down | standby switch and MN2 in series, PRE_N device unspecified | standby switch (gate CP), PRE_N switch and MN2 in series, with a PMOS from VDDH to D gated by PRE_N | The PRE_N switch opens the pull-down while VDDL is absent, the PMOS holds D high. |
+| C | sized by eq. 2.2 of the thesis | cap_cmim 3 x 3 um, 13.5 fF | About five times the 2.5 fF on CM and 2.5 times the 5.4 fF on CP. A larger C slows the first rising edge after a long low, which the mirror must lift across all of C. |
+
+## Detector and bias
+
+| Change | Plan | Now | Why |
+|---|---|---|---|
+| Bias ready | detector defaults low when its bias is missing | bias_ref has a BIAS_OK output, high once its loop runs, and VDDL_OK is gated by it | VDDL_OK stays low through a VDDH ramp until the bias has started. |
+| Built-in offset | none | input pair 2:1 (tap side two units), about 21 mV of offset towards "VDDL absent" | With VDDL and VREF both at 0 V the comparator must read absent for either sign of its random offset. |
+| VDDL floor | none | a long NMOS gated by VDDL forces VDDL_OK low while VDDL is below about 0.03 V (ff, 85 C) to 0.2 V (ss, 0 C) | At VDDL = VREF = 0 V the input pair has no headroom and the built-in offset alone no longer decides. |
+| Divider | rhigh or rppd string, compensated | 36 equal rhigh units, tap at 22/36, hysteresis by shorting 3 units once VDDL_OK is high (22/33), MIM capacitors at the tap in the inverse ratio | Both trips are set by a ratio. rhigh needs a fifth of the squares of rppd, and its temperature coefficient cancels in the ratio. |
+| Bias loop | self-biased nA reference, rppd | PTAT loop, NMOS pair 1:4 built from stacks of eight short devices, PMOS mirror, 8 MOhm of rppd, 0.86 pF on the NMOS gate | lv NMOS matches poorly at nA, so the pair gets the large gate area. The capacitor damps ringing caused by the resistor's own capacitance. |
+
+## Interfaces
+
+| Cell | Ports |
+|---|---|
+| shifter_slice | IN OUT ISO PRE_N VDDH VDDL VSS |
+| shifter_array | IN0..IN7 OUT0..OUT7 ISO PRE_N VDDH VDDL VSS |
+| bias_ref | VBP BIAS_OK VDDH VSS |
+| vddl_detector | VDDL VREF VBP BIAS_OK VDDL_OK VDDH VSS |
+| iso_clamp | STBY VDDL_OK ISO PRE_N VDDH VSS |
+
+## Rows added by the project
+
+| Row | Figure | Limit | Condition |
+|---|---|---|---|
+| delay_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.5 V, VDDH 1.08 V, 10 mismatch samples |
+| delay_keeper_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples |
+| rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
+| divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
+| vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
