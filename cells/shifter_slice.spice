@@ -11,9 +11,11 @@ XC1 cp cm cap_cmim w=3u l=3u  $ 13.5 fF, about five times the 2.5 fF on CM; kept
 
 * MIRROR
 * MN3 returns to B rather than VSS. B sits at VDDL while the input is low, so MN3 is held at
-* Vgs = -VDDL and the mirror leaks nothing in standby.
+* Vgs = -VDDL and the mirror leaks nothing in standby. XMNE cuts the mirror while PRE_N is low,
+* since MP4, the plate short and MP1 would otherwise carry current from VDDH into VDDL.
 XMN3 en IN b VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum width for the load on IN, l=0.5u for current at 0.45 V
-XMN4 m d en VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ full VDDH gate drive
+XMN4 m d on VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ full VDDH gate drive
+XMNE on PRE_N en VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ mirror off while the plates are shorted
 XMP3 m m VDDH VDDH sg13_lv_pmos w=0.15u l=0.22u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ mirror reference at the smallest size
 XMP4 cp m VDDH VDDH sg13_lv_pmos w=0.9u l=0.22u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ ratio 6; l=0.22u keeps its standby leakage under 1 nA
 
