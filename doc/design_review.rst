@@ -114,3 +114,60 @@ that now covers it.
      - Project row rewake_stress (bench rewake, collapse and re-wake at
        VDDL 1.0 V with inputs changed from high to low), held to the kit's
        1.65 V gate rating.
+
+Review of the changed plan
+--------------------------
+
+The first cut on transistors changed the plan in several places (see
+doc/architecture_changes.md). A reviewer who had no part in the design read
+only the specification, the plan and that list of changes, and reported the
+four cases below by hand calculation. We then ran each case on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The 0.86 pF damping capacitor on the bias loop's NMOS gate is charged
+       only by the loop's own excess current, a few nA, so BIAS_OK and
+       VDDL_OK would arrive 20 to 40 us after a 1 us VDDH ramp at ss, 0 C.
+     - medium
+     - None. The start-up device keeps injecting until BIAS_OK is up, so the
+       capacitor is not charged by the loop alone. VDDL_OK was high 0.26 us
+       (tt) and 0.87 us (ss, 0 C) after VDDH reached 90% in scratch runs of
+       the detector with its bias.
+     - Row power_on (bench power_on, 1 us and 100 us VDDH ramps, every
+       corner).
+   * - 13
+     - While the bank is clamped with VDDL present and an input high, PRE_N
+       shorts the plates, D is held high, and the mirror drives current
+       from VDDH through MP4, the plate short and MP1. On the schematic at
+       ff, 85 C, VDDL 1.0 V the array drew 99.5 uA from VDDH.
+     - high
+     - An NMOS gated by PRE_N in series with MN3 and MN4 cuts the mirror
+       while PRE_N is low. The array then draws 103 nA from both supplies.
+       The delay at ss, 0 C rose from 8.9 to 9.2 ns.
+     - Project row clamped_current (bench clamped, ff_hot).
+   * - 14
+     - With MN3's source on B, the mirror's reference current returns
+       through INV_L1's NMOS on the first rising edge after a long low, and
+       could cost 0.6 to 2 ns of mean delay at ss, 0 C.
+     - medium
+     - None. The schematic delay at ss, 0 C, VDDL 0.5 V, VDDH 1.08 V is
+       9.2 ns including the drifted bit, well inside the 25 ns limit and the
+       18 ns schematic target.
+     - Rows delay and delay_mismatch.
+   * - 15
+     - With VREF late and VDDL partly up (between the floor of 0.03 to
+       0.2 V and the trip window), the built-in offset reads VDDL present,
+       so the clamp can release below 0.30 V.
+     - medium
+     - Open. The detector needs a VREF-present gate (VREF against a fixed
+       fraction of VDDH) and the vref_late bench needs VDDL at 0.1 and
+       0.25 V as well.
+     - Listed in signoff/pending as vref_late_partial_vddl.
