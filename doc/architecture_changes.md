@@ -6,7 +6,7 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 
 | Change | Plan | Now | Why |
 |---|---|---|---|
-| Mirror enable | MN3 (gate A) from the mirror to VSS, in series with MN4 (gate D) | MN3's source returns to B instead of VSS | B sits at VDDL while the input is low, so MN3 is held at Vgs = -VDDL and the mirror draws no leakage in standby. B falls with a rising input, which is exactly when the mirror must run. The budget line "MN3 times one plus the mirror ratio" no longer applies. |
+| Mirror enable | MN3 (gate A) from the mirror to VSS, in series with MN4 (gate D) | MN3's source returns to B instead of VSS, and an NMOS gated by PRE_N sits in series with MN3 and MN4 | B sits at VDDL while the input is low, so MN3 is held at Vgs = -VDDL and the mirror draws no leakage in standby. B falls with a rising input, which is exactly when the mirror must run. The budget line "MN3 times one plus the mirror ratio" no longer applies. The PRE_N device stops the mirror while the plates are shorted (review of the changed plan, case 13). |
 | Plate short | none | NMOS between CP and CM, gated by a local inverter of PRE_N | While VDDL is absent the plates are shorted, so C cannot keep its charge through a collapse. Without it, a collapse at VDDL 1.0 V with IN high and a quick re-wake with IN low drives CM to -0.9 V under MP1's 1.0 V gate (1.9 V across MP1). With its gate at 0 V in normal operation the device only bleeds CM from about -0.5 V up to one threshold below ground after a falling input, which leaves MN2 off. |
 | INV_L1 NMOS | short | 0.3/0.5 um | lv NMOS has its lowest threshold near L = 0.5 um, so this length gives the most current at a 0.45 V gate. It is the largest leakage term of the slice (3.8 nA at ff, 85 C) and stays within the slice's share. |
 | Keeper | one weak PMOS gated by D | a small PMOS switch gated by D in series with two 0.15/10 um PMOS whose gates are grounded | A single device weak enough for MN1 to win at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V loads D too much. The long pair sets the current (0.27 uA at ss, 0 C), the switch keeps the gate on D small. |
@@ -42,3 +42,4 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
+| clamped_current | clamped.current_na | 300 nA | ff_hot, VDDL 1.0 V: shifter array with ISO high, PRE_N low and every input high |
