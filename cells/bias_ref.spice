@@ -1,4 +1,3 @@
-* bias_ref: self-biased nA reference on VDDH
 .subckt bias_ref VBP BIAS_OK VDDH VSS
 
 * PMOS MIRROR

@@ -1,4 +1,3 @@
-* flusi_bank: eight up-shifters with the VDDL detector and the isolation clamp
 .include shifter_array.spice
 .include bias_ref.spice
 .include vddl_detector.spice

@@ -1,4 +1,3 @@
-* vddl_detector: VDDL divider and hysteretic comparator on VDDH
 .subckt vddl_detector VDDL VREF VBP BIAS_OK VDDL_OK VDDH VSS
 
 * DIVIDER
