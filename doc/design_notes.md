@@ -17,6 +17,81 @@ On is ss, 0 C, |Vgs| = |Vds| = 0.45 V. Off is ff, 85 C, Vgs = 0, |Vds| = 1.32 V.
 
 The NMOS has a strong reverse short-channel effect. Its threshold falls up to L = 0.5 um, so a longer channel gives both more on-current and more leakage, and the best current per unit of gate area sits near 0.3 um. The PMOS is about ten times weaker than the NMOS at a 0.45 V gate and peaks near 0.22 um, while its leakage keeps falling with length. The minimum-length NMOS has the lowest leakage but also the worst on/off ratio (about 120 against 290 at 0.3 um).
 
+
+## Slice sizes
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| INV_L1 PMOS | 0.8/0.18 | most current per gate area at 0.45 V, width traded against the load on IN |
+| INV_L1 NMOS | 0.3/0.5 | lowest threshold, so the most current at a 0.45 V gate; it also sinks the mirror's reference current |
+| MP1 | 0.15/0.18 | only holds CM at VDDL, so a weak device lets the mirror lift both plates |
+| MN1 | 0.8/0.5 | more than ten times the keeper at ss, 0 C, VDDL 0.45 V |
+| MN3 | 0.15/0.5 | source on B, so Vgs = -VDDL in standby; l = 0.5 um for current at 0.45 V |
+| MN4, mirror cut | 0.15/0.13 | full VDDH gate drive |
+| MP3, MP4 | 0.15/0.22, 0.9/0.22 | ratio 6; l = 0.22 um cut MP4's leakage from 5 nA to 0.8 nA |
+| Keeper | 0.15/0.5 switch, two 0.15/10 in series | 0.27 uA at ss, 0 C; the model stops at 10 um, so two devices |
+| MP2 | 0.3/0.3 | raises D in about 1 ns and still loses to MN2 once CP is high |
+| Standby switch, PRE_N switch | 0.3/0.13 | shortest length leaks least |
+| MN2 | 0.6/0.3 | small gate, so CM carries only 2.5 fF |
+| Plate short | 0.15/0.13 | smallest and highest threshold, so it bleeds least |
+| Output NOR | PMOS 1.5/0.18, NMOS 0.5/0.13 | 22 fF in under 1 ns; l = 0.18 um for a third of the PMOS leakage |
+| C | cap_cmim 3 x 3 um, 13.5 fF | five times CM's 2.5 fF and 2.5 times CP's 5.4 fF; a larger C slows the first edge after a long low |
+
+## Slice leakage at ff, 85 C
+
+One slice at VDDH 1.32 V, VDDL 0.5 V, input low, standby asserted, read at 90 to 100 us of a transient that started from CM at VDDL (CM settled at 0.416 V). This was a scratch run of the slice before the mirror cut was added, not a sign-off run.
+
+| Device | Role | Leakage (nA) | Supply |
+|---|---|---|---|
+| INV_L1 NMOS | input inverter | 3.80 | VDDL |
+| plate short | through MP1 | 0.32 | VDDL |
+| MP4 | mirror output | 0.78 | VDDH |
+| output PMOS pair | NOR pull-up | 0.69 | VDDH |
+| standby switch, PRE_N switch, MN2 | pull-down stack | 0.52 | VDDH |
+| keeper | switch and long pair | 0.12 | VDDH |
+| PRE_N inverter PMOS | plate short gate | 0.12 | VDDH |
+| MP3, MN4 | mirror reference | 0.007 | VDDH |
+| MN3 | mirror enable, Vgs = -VDDL | under 0.001 | VDDH |
+| total | | 6.58 | |
+
+The slice's share of the standby budget is 15 nA.
+
+## Detector and bias currents at ff, 85 C
+
+From scratch transients of the detector with its bias at VDDH 1.32 V and VDDL 0.5 V, averaged over 150 to 200 us, nominal and the worst of 20 mismatch samples. These were not sign-off runs.
+
+| Block | Nominal (nA) | Worst sample (nA) | Budget (nA) |
+|---|---|---|---|
+| bias_ref | 22.1 | 25.2 | 30 |
+| comparator | 34.7 | 38.0 | 40 |
+| divider (from VDDL) | 54.6 | 54.5 | 60 |
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix.
+
+- Keeper too strong. A 0.15/3 um PMOS gated by D was as strong as MN1 at ss, 0 C, VDDH 1.32 V, VDDL 0.45 V, so CP stalled near 0.87 V and the mean delay was 47.7 ns. The keeper became a small switch in series with two long grounded-gate devices.
+- Slice leakage 12.7 nA. MP4 at l = 0.13 um leaked 5 nA and the output PMOS 1.6 nA. Longer channels and a narrower standby switch brought the slice to 6.6 nA.
+- Mirror leakage multiplied by the mirror ratio. With MN3's source on VSS its leakage is mirrored into CP. Its source now returns to B.
+- Charge on C through a collapse. Without the plate short, a collapse at VDDL 1.0 V with the input high and a re-wake with the input low drove CM to -0.92 V and put 1.91 V across MP1 at tt. With the short CM stays above -0.01 V. It costs under 0.03 ns of delay.
+- Mirror running into the shorted plates. With PRE_N low, VDDL present and an input high, the array drew 99.5 uA from VDDH at ff, 85 C (bench clamped). A PRE_N switch in series with MN3 and MN4 brought it to 103 nA and cost 0.2 ns of delay at ss, 0 C.
+- Bias starved after a fast VDDH ramp. The resistor's own capacitance held the loop's source node low. The later redesign of the loop removed the problem.
+- Bias current spread 3.7 to 121 nA under mismatch. A short-stack NMOS mirror at a 1:2 ratio matched poorly. The loop now has an NMOS 1:4 pair of large stacks and a PMOS mirror, with a sigma of 8 to 10%.
+- Bias ringing for about 15 us after start-up. Above about 30 kHz the resistor's own capacitance bypasses the degeneration. A 0.86 pF capacitor on the NMOS gate damps it.
+- Junction areas far too large. `{w*0.34u}` inside braces was not read as micro, and the runs stopped on the timestep. The expressions now write `0.34e-6`.
+- Trips moved 4 to 6 mV with the ramp slope. The first stage's pole at full gain lagged the ramp. Small diodes limit its gain, and the bench ramp is 0.6 mV/us.
+- Timestep failures in some mismatch samples. Two series pass gates left the comparator input floating during a tap change. A switch that shorts a divider segment replaced them, and `trtol=1 chgtol=1e-16` was added to every run.
+- VDDL_OK high for about 1.5 us at ss, 0 C with VDDL = VREF = 0 V. The input pair has no headroom there, so the built-in offset did not decide. A floor device gated by VDDL now holds VDDL_OK low.
+- VDDL_OK at 11% of VDDH while VDDH was below 0.5 V. The clamp's PMOS gates coupled it upward. MIM capacitors on VDDL_OK and from the floor node to VDDH hold it down.
+- Rising decision 0.96 us at ss, 0 C. The mirror node had to recover from a collapsed state. Keep-alive currents (4 nA) cut it to 0.47 us.
+
+## Attempts on delay_keeper_mismatch
+
+The row holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45 V and VDDH 1.32 V. Every stage the signal passes (the core's inverter, INV_L1, MN1) runs below threshold there, and the nominal figure is already 23.5 ns. A 40 mV threshold shift moves the delay by 9.3 ns in the core inverter's NMOS, 6.9 ns in INV_L1's PMOS, 5.5 ns in the core inverter's PMOS, 2.7 ns in MN3, 1.8 ns in INV_L1's NMOS and 1.7 ns in MN1. Most of the spread comes from the core's own sg13g2_inv_1, which the bench draws with mismatch too.
+
+1. First sizing: 47.7 ns nominal (keeper too strong).
+2. Present design: 25.0 to 35.0 ns over ten samples (`signoff sim signoff/flusi.toml delay`).
+3. Larger INV_L1 and MN3: 24.3 ns nominal, 25.2 to 32.3 ns on scratch seeds.
+4. C at 2.5 x 2.5 um: 23.1 ns nominal, 23.5 to 29.9 ns on scratch seeds. C stayed at 3 x 3 um.
+
+The row stays in signoff/pending as a listed miss.
