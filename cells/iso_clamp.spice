@@ -1,4 +1,3 @@
-* iso_clamp: ISO = STBY or not VDDL_OK, PRE_N = VDDL_OK, on VDDH
 .subckt iso_clamp STBY VDDL_OK ISO PRE_N VDDH VSS
 
 * STBY inverter
