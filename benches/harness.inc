@@ -1,5 +1,3 @@
-* Flusi bench harness: input drivers and output loads
-
 * INPUT DRIVERS
 * The core's own inverters on their own VDDL source, so they stay out of the bank's current.
 .subckt in_drivers A0 A1 A2 A3 A4 A5 A6 A7 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VDDL_DRV VSS
