@@ -13,7 +13,39 @@ Flusi is an eight-bit up-level-shifter bank with domain isolation for IHP SG13G2
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run that `make check` makes (`signoff run signoff/flusi.toml`, corners tt, ss_cold and ff_hot), run on 2026-12-21. The worst figure over the corners the row names is shown.
+
+| Row | Bench | Condition | Limit | Worst figure | Corner |
+|---|---|---|---|---|---|
+| function_typical | system | whole sequence at tt | 0 errors | 0 | tt |
+| function | system | whole sequence, every corner | 0 errors | 0 | all three |
+| pattern | pattern | 100 cycles at 2 MHz, VDDL 0.45 V, every corner | 0 errors | 0 | all three |
+| delay | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 9.18 ns | ss_cold |
+| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 10.25 ns | tt |
+| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 94.3 fJ | tt |
+| standby_current | standby | whole bank, STBY high, inputs low, VDDL 0.5 V | at most 300 nA | 171 nA | ff_hot |
+| hold | hold | 1 ms static high and low | at most 10% of VDDH | 0.0005% | ff_hot |
+| wake | supply | VDDL 0 to 0.5 V in 1 us, from 90% to outputs correct | at most 2 us | 0.31 us | tt |
+| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 3.0% | ss_cold |
+| power_on | power_on | VDDH ramp in 1 us and 100 us, VDDL present | at most 20 us | 0.87 us | ss_cold |
+| detector_rise | detector | rising trip, quasi-static | 0.30 to 0.43 V | 0.359 to 0.374 V | all three |
+| detector_fall | detector | rising minus falling trip | at least 1 mV | 32.2 mV | ss_cold |
+| detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.344 to 0.390 V | all three |
+| detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 30.4 mV | ss_cold |
+| model_delay | model | Verilog-A against transistors, VDDL 0.5 V | at most 15% | not built yet |  |
+
+Rows that the project added after its design reviews (doc/design_review.rst):
+
+| Row | Bench | Condition | Limit | Worst figure | Corner |
+|---|---|---|---|---|---|
+| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 10.9 ns | ss_cold |
+| delay_keeper_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 34.1 ns, unmet | ss_cold |
+| rewake_stress | rewake | collapse and re-wake at VDDL 1.0 V, inputs high to low | at most 1.65 V | 1.51 V | tt |
+| divider_lag | divider_step | VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.066 us | ff_hot |
+| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.4% | ss_cold |
+| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 103 nA | ff_hot |
+
+delay_keeper_mismatch and model_delay stand open in signoff/pending, so the verdict is SIGNOFF OPEN.
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # Changes to the architecture
 
-The bank follows the plan (the Flusi architecture, revised after its first design review) except where listed here. Each change came out of the first cut on transistors or out of the second review of the plan.
+The bank follows the plan (the Flusi architecture, revised after its first design review) except where listed here. Each change came out of the first cut on transistors or out of the second review of the plan. The figures quoted are from the schematic, in scratch runs of one block (doc/design_notes.md).
 
 ## Shifter slice
 

@@ -68,7 +68,7 @@ From scratch transients of the detector with its bias at VDDH 1.32 V and VDDL 0.
 
 ## Failures met
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
 
 - Keeper too strong. A 0.15/3 um PMOS gated by D was as strong as MN1 at ss, 0 C, VDDH 1.32 V, VDDL 0.45 V, so CP stalled near 0.87 V and the mean delay was 47.7 ns. The keeper became a small switch in series with two long grounded-gate devices.
 - Slice leakage 12.7 nA. MP4 at l = 0.13 um leaked 5 nA and the output PMOS 1.6 nA. Longer channels and a narrower standby switch brought the slice to 6.6 nA.
@@ -90,8 +90,10 @@ Each entry gives what failed, its cause and the fix.
 The row holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45 V and VDDH 1.32 V. Every stage the signal passes (the core's inverter, INV_L1, MN1) runs below threshold there, and the nominal figure is already 23.5 ns. A 40 mV threshold shift moves the delay by 9.3 ns in the core inverter's NMOS, 6.9 ns in INV_L1's PMOS, 5.5 ns in the core inverter's PMOS, 2.7 ns in MN3, 1.8 ns in INV_L1's NMOS and 1.7 ns in MN1. Most of the spread comes from the core's own sg13g2_inv_1, which the bench draws with mismatch too.
 
 1. First sizing: 47.7 ns nominal (keeper too strong).
-2. Present design: 25.0 to 35.0 ns over ten samples (`signoff sim signoff/flusi.toml delay`).
+2. Design before the mirror cut: 25.0 to 35.0 ns over ten samples on the schematic (`signoff sim signoff/flusi.toml delay`).
 3. Larger INV_L1 and MN3: 24.3 ns nominal, 25.2 to 32.3 ns on scratch seeds.
 4. C at 2.5 x 2.5 um: 23.1 ns nominal, 23.5 to 29.9 ns on scratch seeds. C stayed at 3 x 3 um.
+
+After the mirror cut was added (review case 13) the sign-off run of 2026-12-21 gave 27.0 to 34.1 ns on the schematic.
 
 The row stays in signoff/pending as a listed miss.
