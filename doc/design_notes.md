@@ -85,6 +85,10 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - VDDL_OK at 11% of VDDH while VDDH was below 0.5 V. The clamp's PMOS gates coupled it upward. MIM capacitors on VDDL_OK and from the floor node to VDDH hold it down.
 - Rising decision 0.96 us at ss, 0 C. The mirror node had to recover from a collapsed state. Keep-alive currents (4 nA) cut it to 0.47 us.
 
+- VDDL_OK high from 1.54 to 2.17 us during power-up at ss, 0 C, with VDDL and VREF at 0 V (bench system, 1 error). The VDDH ramp coupled through the input pair and held the tap 12 to 17 mV above VREF, which ate most of the built-in offset. The VDDL floor device fixed it.
+- Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches now take a 1 ns maximum step.
+- Supply bench operating point failed at ss, 0 C with VDDH up and VDDL at 0 V, and every node came out as nan. The bench now starts with every supply at 0 V.
+
 ## Attempts on delay_keeper_mismatch
 
 The row holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45 V and VDDH 1.32 V. Every stage the signal passes (the core's inverter, INV_L1, MN1) runs below threshold there, and the nominal figure is already 23.5 ns. A 40 mV threshold shift moves the delay by 9.3 ns in the core inverter's NMOS, 6.9 ns in INV_L1's PMOS, 5.5 ns in the core inverter's PMOS, 2.7 ns in MN3, 1.8 ns in INV_L1's NMOS and 1.7 ns in MN1. Most of the spread comes from the core's own sg13g2_inv_1, which the bench draws with mismatch too.
