@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from waves import WaveError, Waves, band, crossings, first_crossing, integral, settled_from, wrong_way
+from waves import WaveError, Waves, band, data_lines, crossings, first_crossing, integral, settled_from, wrong_way
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 BITS = 8
@@ -17,14 +17,7 @@ TIME_STEP_US = 0.01             # times are printed to the benches' resolution, 
 
 def read_levels(path):
     levels = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
+    for number, fields in data_lines(path):
         if len(fields) != 2 or fields[0] not in OUTPUTS or fields[1] not in ("0", "1"):
             raise WaveError(f"{path} line {number} is not 'outN 0|1'")
         levels[fields[0]] = int(fields[1])

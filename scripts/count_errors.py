@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waves import WaveError, Waves, band
+from waves import WaveError, Waves, band, data_lines
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 SUPPLY = "vddh"
@@ -15,14 +15,7 @@ SHOWN_MISSES = 20
 
 def read_checks(path):
     checks = []
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
+    for number, fields in data_lines(path):
         try:
             start, end, name, level = float(fields[0]) * 1e-9, float(fields[1]) * 1e-9, fields[2], int(fields[3])
         except (IndexError, ValueError) as error:

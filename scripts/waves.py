@@ -13,6 +13,15 @@ class WaveError(Exception):
     pass
 
 
+def data_lines(path):
+    """(line number, fields) of each line of a text file that is neither blank nor a comment."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    return [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
+
+
 def signal_name(column):
     column = column.strip().lower()
     branch = re.fullmatch(r"(\S+)#branch", column)
