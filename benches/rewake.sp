@@ -32,7 +32,7 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 .control
 set num_threads=1
 save v(vddh) v(vddl) v(iso) v(pre_n) v(in0) v(out0)
-+ v(xdut.x0.b) v(xdut.x0.cm) v(xdut.x0.cp) v(xdut.x0.d) v(xdut.x0.m) v(xdut.x0.en) v(xdut.x0.sw) v(xdut.x0.pd)
++ v(xdut.x0.b) v(xdut.x0.cm) v(xdut.x0.cp) v(xdut.x0.d) v(xdut.x0.m) v(xdut.x0.en) v(xdut.x0.sw) v(xdut.x0.pd) v(xdut.x0.on)
 + v(xdut.x0.pre) v(xdut.x0.nor) v(xdut.x0.keep) v(xdut.x0.keep_mid)
 tran 1n 10u 0 5n
 
@@ -50,6 +50,7 @@ let n_cp = v(xdut.x0.cp)
 let n_d = v(xdut.x0.d)
 let n_m = v(xdut.x0.m)
 let n_en = v(xdut.x0.en)
+let n_on = v(xdut.x0.on)
 let n_sw = v(xdut.x0.sw)
 let n_pd = v(xdut.x0.pd)
 let n_pre = v(xdut.x0.pre)
@@ -75,8 +76,11 @@ let stress = max(stress, worst)
 let worst = max(max(vecmax(abs(n_en - n_in)), vecmax(abs(n_in - n_b))), vecmax(abs(n_en - n_b)))
 echo XMN3 $&worst
 let stress = max(stress, worst)
-let worst = max(max(vecmax(abs(n_m - n_d)), vecmax(abs(n_d - n_en))), vecmax(abs(n_m - n_en)))
+let worst = max(max(vecmax(abs(n_m - n_d)), vecmax(abs(n_d - n_on))), vecmax(abs(n_m - n_on)))
 echo XMN4 $&worst
+let stress = max(stress, worst)
+let worst = max(max(vecmax(abs(n_on - n_pre_n)), vecmax(abs(n_pre_n - n_en))), vecmax(abs(n_on - n_en)))
+echo XMNE $&worst
 let stress = max(stress, worst)
 let worst = vecmax(abs(n_m - n_vdd))
 echo XMP3 $&worst
