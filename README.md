@@ -87,6 +87,7 @@ The project needs:
 |---|---|
 | `make` | the whole-sequence bench (power-up, wake, pattern, standby, collapse) at the typical corner |
 | `make check` | the tests, `signoff run` on every configuration in signoff/, and the list of open items; this is what CI runs |
+| `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, outside CI, logged to build/crossings.log |
 | `make sweeps` | drain current against channel length at the slow and fast corners |
 | `make patterns` | writes the pseudo-random stimuli into tests/cases/ again |
 

@@ -43,3 +43,4 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
 | clamped_current | clamped.current_na | 300 nA | ff_hot, VDDL 1.0 V: shifter array with ISO high, PRE_N low and every input high |
+| hold_mismatch | hold.droop_pct | 10% of VDDH | ff_hot, 10 mismatch samples: each input static high and low for 1 ms, keeper against MN1's leakage |

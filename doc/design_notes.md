@@ -66,6 +66,70 @@ From scratch transients of the detector with its bias at VDDH 1.32 V and VDDL 0.
 | comparator | 34.7 | 38.0 | 40 |
 | divider (from VDDL) | 54.6 | 54.5 | 60 |
 
+## Crossings
+
+The sign-off corners put the slow process with the low supplies and the fast one with the high supplies. The crossings below mix them within the specification's ranges: a process skewed between NMOS and PMOS, the fast process hot at the lowest VDDL, and the passives at the extreme opposite to the transistors. They are kept out of CI in crossings/flusi.toml, which has the same cells and spice options as signoff/flusi.toml and the same limits, each held at the corner's own VDDH and VDDL. `make crossings` runs each bench once at each corner with `signoff sim`, nominal devices, and writes build/crossings.log.
+
+| Corner | Process | Temp (C) | VDDH (V) | VDDL (V) | res, cap |
+|---|---|---|---|---|---|
+| sf_cold | sf | 0 | 1.32 | 0.45 | typical |
+| fs_hot | fs | 85 | 1.08 | 1.0 | typical |
+| ff_hot_low | ff | 85 | 1.32 | 0.45 | typical |
+| ss_cold_bcs | ss | 0 | 1.08 | 0.45 | bcs |
+| ff_hot_wcs | ff | 85 | 1.32 | 1.0 | wcs |
+
+The shifter array is shown by delay at every crossing and by hold and clamped at the three hot ones, where MN1 leaks most against the keeper and the clamped mirror conducts most. The detector with its bias is shown by divider_step, detector and vref_late, and the whole bank by supply. Pattern and system were left out, since each takes 20 minutes or more.
+
+Every figure below is from the schematic, in the run of `make crossings` on 2026-12-22 (31 runs, 16 minutes on one core). Every row was met.
+
+| Corner | Bench | Figures | Rows |
+|---|---|---|---|
+| sf_cold | delay | delay 9.54 ns (rise 10.80, fall 8.29) | delay met |
+| fs_hot | delay | delay 1.05 ns (rise 1.36, fall 0.75) | delay met |
+| ff_hot_low | delay | delay 2.45 ns (rise 3.08, fall 1.82) | delay met |
+| ff_hot_wcs | delay | delay 0.76 ns (rise 0.98, fall 0.53) | delay met |
+| ss_cold_bcs | delay | delay 23.81 ns (rise 20.99, fall 26.63) | delay met |
+| fs_hot | hold | 0.00028% of VDDH | hold met |
+| ff_hot_low | hold | 0.00053% of VDDH | hold met |
+| ff_hot_wcs | hold | 0.00045% of VDDH | hold met |
+| fs_hot | clamped | 38.9 nA (12.8 nA from VDDH, 26.2 nA from VDDL) | clamped_current met |
+| ff_hot_low | clamped | 75.1 nA (32.8 nA from VDDH, 42.3 nA from VDDL) | clamped_current met |
+| ff_hot_wcs | clamped | 103.3 nA (32.3 nA from VDDH, 71.1 nA from VDDL) | clamped_current met |
+| sf_cold | divider_step | lag 0.060 us, decision 0.51 us, clamp 0.80 us | divider_lag met |
+| fs_hot | divider_step | lag 0.018 us, decision 0.42 us, clamp 1.07 us | divider_lag met |
+| ff_hot_low | divider_step | lag 0.056 us, decision 0.59 us, clamp 0.64 us | divider_lag met |
+| ff_hot_wcs | divider_step | lag 0.008 us, decision 0.47 us, clamp 1.06 us | divider_lag met |
+| ss_cold_bcs | divider_step | lag 0.080 us, decision 0.46 us, clamp 0.81 us | divider_lag met |
+| sf_cold | detector | rise 0.3605 V, fall 0.3283 V, hysteresis 32.2 mV | detector_rise, detector_fall met |
+| fs_hot | detector | rise 0.3718 V, fall 0.3393 V, hysteresis 32.5 mV | detector_rise, detector_fall met |
+| ff_hot_low | detector | rise 0.3741 V, fall 0.3412 V, hysteresis 32.9 mV | detector_rise, detector_fall met |
+| ff_hot_wcs | detector | rise 0.3741 V, fall 0.3410 V, hysteresis 33.1 mV | detector_rise, detector_fall met |
+| ss_cold_bcs | detector | rise 0.3590 V, fall 0.3276 V, hysteresis 31.5 mV | detector_rise, detector_fall met |
+| sf_cold | vref_late | VDDL_OK at most 1.80% of VDDH, 100% once VDDL is up | vref_late met |
+| fs_hot | vref_late | VDDL_OK at most 1.03% of VDDH, 100% once VDDL is up | vref_late met |
+| ff_hot_low | vref_late | VDDL_OK at most 0.82% of VDDH, 100% once VDDL is up | vref_late met |
+| ff_hot_wcs | vref_late | VDDL_OK at most 0.77% of VDDH, 100% once VDDL is up | vref_late met |
+| ss_cold_bcs | vref_late | VDDL_OK at most 2.57% of VDDH, 100% once VDDL is up | vref_late met |
+| sf_cold | supply | wake 0.42 us, glitch 2.26% of VDDH, collapse 0 us | wake, glitch met |
+| fs_hot | supply | wake 0 us, glitch 1.86% of VDDH, collapse 0.07 us | wake, glitch met |
+| ff_hot_low | supply | wake 0.51 us, glitch 1.70% of VDDH, collapse 0 us | wake, glitch met |
+| ff_hot_wcs | supply | wake 0 us, glitch 1.71% of VDDH, collapse 0.05 us | wake, glitch met |
+| ss_cold_bcs | supply | wake 0.38 us, glitch 2.99% of VDDH, collapse 0 us | wake, glitch met |
+
+The decision and clamp times of divider_step and the collapse time of supply have no row and are listed for the record.
+
+The closest figure is the delay at ss_cold_bcs, 23.8 ns against 25 ns, set by the falling edge (26.6 ns). The ss corner at VDDL 0.45 V and VDDH 1.08 V is not held to the delay limit anywhere in signoff/flusi.toml, where delay runs at VDDL 0.5 V and delay_keeper_mismatch at VDDH 1.32 V. This case was not run with mismatch. At ss_cold with VDDH 1.32 V, ten samples put the delay 3.5 to 10.6 ns above its nominal 23.5 ns (see the attempts on delay_keeper_mismatch below), so it may well miss.
+
+## Hold under mismatch
+
+The row hold_mismatch holds the hold figure to 10% of VDDH with ten fixed-seed samples at ff_hot. `signoff sim signoff/flusi.toml hold --corner ff_hot --samples 10` gave these figures on the schematic (2026-12-22):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| droop_pct (% of VDDH) | 0.00053 | 0.00045 | 0.00053 | 0.00053 | 0.00068 | 0.00053 | 0.00076 | 0.00061 | 0.00053 | 0.00045 |
+
+The nominal figure was 0.00045%. The bench reads the outputs only, and the NOR driver hides how far CP sags behind it. A scratch copy of the bench that also read CP of the four bits held high, at the same corner and seeds (not a sign-off run), found CP of bit 0 11 to 22 mV below VDDH at the end of the 1 ms hold, so the keeper wins in every sample. On all four bits CP sags by up to 157 mV at the start of the window, 50 ns after the last edge, while it is still settling.
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
