@@ -66,6 +66,35 @@ From scratch transients of the detector with its bias at VDDH 1.32 V and VDDL 0.
 | comparator | 34.7 | 38.0 | 40 |
 | divider (from VDDL) | 54.6 | 54.5 | 60 |
 
+## Bench run time
+
+The pattern bench took 800 s at tt (`signoff sim signoff/flusi.toml pattern --corner tt`, schematic, 2026-12-22) with the sign-off options `method=gear reltol=1e-4 trtol=1 chgtol=1e-16` and a 1 ns maximum step. We profiled the first 12 us of its deck with ngspice's `rusage all`:
+
+- Loading the matrix, that is evaluating the PSP devices, took 91% of the 169 s. Factoring and solving took 6%.
+- The 45 resistors of the divider and the bias (r3_cmc) took 13%. The same run with ideal resistors took 146 s, with the same number of time points.
+- The step count sets the time. Each group of input edges took about 500 time points at about 20 ps, and the 1 ns maximum step put 250 more into every quiet half-cycle.
+
+| reltol | trtol | Max step (ns) | CPU for 12 us (s) | Worst output-edge shift |
+|---|---|---|---|---|
+| 1e-4 | 1 | 1 | 169 (tt), 167 (ss_cold) | reference |
+| 1e-4 | 7 | 1 | 127 | 0.11% of the delay |
+| 1e-4 | 1 | 2 | 148 | 0.01% |
+| 1e-4 | 7 | 5 | 85 | 0.12% |
+| 1e-3 | 1 | 5 | 68 | 0.18% |
+| 3e-4 | 7 | 5 | 60 | 0.59% |
+| 1e-3 | 3 | 5 | 61 (ss_cold) | 0.74% (ss_cold) |
+| 1e-3 | 7 | 5 | 42 (tt), 45 (ss_cold) | 1.22% (tt), 1.60% (ss_cold) |
+| 1e-3 | 7 | 10 | 35 | 1.23% |
+
+The shift is the largest change of any output's 50% crossing against the reference run, as a share of that edge's delay from its input edge (6.4 ns and up at tt, 27 ns and up at ss_cold). The pattern and system benches now set ngspice's default tolerances (`reltol=1e-3 trtol=7`) and a 5 ns maximum step in their own decks. Every other bench keeps the sign-off options. Their figure is the error count, and it stayed at 0 at every corner. Whole runs, three corners at a time (`signoff sim signoff/flusi.toml pattern`, then `system`, schematic):
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) | errors |
+|---|---|---|---|---|
+| pattern | 189 | 228 | 190 | 0, 0, 0 |
+| system | 69 | 81 | 67 | 0, 0, 0 |
+
+On the system bench at ss_cold the 198 output edges moved by at most 0.60 ns against the sign-off options (293 s of CPU against 77 s), and VDDL_OK's edges by under 0.1 ns.
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
