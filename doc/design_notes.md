@@ -115,7 +115,7 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - Rising decision 0.96 us at ss, 0 C. The mirror node had to recover from a collapsed state. Keep-alive currents (4 nA) cut it to 0.47 us.
 
 - VDDL_OK high from 1.54 to 2.17 us during power-up at ss, 0 C, with VDDL and VREF at 0 V (bench system, 1 error). The VDDH ramp coupled through the input pair and held the tap 12 to 17 mV above VREF, which ate most of the built-in offset. The VDDL floor device fixed it.
-- Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches now take a 1 ns maximum step.
+- Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches then took a 1 ns maximum step. With ngspice's default tolerances they now run at up to 5 ns without stopping (Bench run time).
 - Supply bench operating point failed at ss, 0 C with VDDH up and VDDL at 0 V, and every node came out as nan. The bench now starts with every supply at 0 V.
 
 ## Attempts on delay_keeper_mismatch
