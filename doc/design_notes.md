@@ -130,6 +130,35 @@ The row hold_mismatch holds the hold figure to 10% of VDDH with ten fixed-seed s
 
 The nominal figure was 0.00045%. The bench reads the outputs only, and the NOR driver hides how far CP sags behind it. A scratch copy of the bench that also read CP of the four bits held high, at the same corner and seeds (not a sign-off run), found CP of bit 0 11 to 22 mV below VDDH at the end of the 1 ms hold, so the keeper wins in every sample. On all four bits CP sags by up to 157 mV at the start of the window, 50 ns after the last edge, while it is still settling.
 
+## Bench run time
+
+The pattern bench took 800 s at tt (`signoff sim signoff/flusi.toml pattern --corner tt`, schematic, 2026-12-22) with the sign-off options `method=gear reltol=1e-4 trtol=1 chgtol=1e-16` and a 1 ns maximum step. We profiled the first 12 us of its deck with ngspice's `rusage all`:
+
+- Loading the matrix, that is evaluating the PSP devices, took 91% of the 169 s. Factoring and solving took 6%.
+- The 45 resistors of the divider and the bias (r3_cmc) took 13%. The same run with ideal resistors took 146 s, with the same number of time points.
+- The step count sets the time. Each group of input edges took about 500 time points at about 20 ps, and the 1 ns maximum step put 250 more into every quiet half-cycle.
+
+| reltol | trtol | Max step (ns) | CPU for 12 us (s) | Worst output-edge shift |
+|---|---|---|---|---|
+| 1e-4 | 1 | 1 | 169 (tt), 167 (ss_cold) | reference |
+| 1e-4 | 7 | 1 | 127 | 0.11% of the delay |
+| 1e-4 | 1 | 2 | 148 | 0.01% |
+| 1e-4 | 7 | 5 | 85 | 0.12% |
+| 1e-3 | 1 | 5 | 68 | 0.18% |
+| 3e-4 | 7 | 5 | 60 | 0.59% |
+| 1e-3 | 3 | 5 | 61 (ss_cold) | 0.74% (ss_cold) |
+| 1e-3 | 7 | 5 | 42 (tt), 45 (ss_cold) | 1.22% (tt), 1.60% (ss_cold) |
+| 1e-3 | 7 | 10 | 35 | 1.23% |
+
+The shift is the largest change of any output's 50% crossing against the reference run, as a share of that edge's delay from its input edge (6.4 ns and up at tt, 27 ns and up at ss_cold). The pattern and system benches now set ngspice's default tolerances (`reltol=1e-3 trtol=7`) and a 5 ns maximum step in their own decks. Every other bench keeps the sign-off options. Their figure is the error count, and it stayed at 0 at every corner. Whole runs, three corners at a time (`signoff sim signoff/flusi.toml pattern`, then `system`, schematic):
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) | errors |
+|---|---|---|---|---|
+| pattern | 189 | 228 | 190 | 0, 0, 0 |
+| system | 69 | 81 | 67 | 0, 0, 0 |
+
+On the system bench at ss_cold the 198 output edges moved by at most 0.60 ns against the sign-off options (293 s of CPU against 77 s), and VDDL_OK's edges by under 0.1 ns.
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
@@ -150,7 +179,7 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - Rising decision 0.96 us at ss, 0 C. The mirror node had to recover from a collapsed state. Keep-alive currents (4 nA) cut it to 0.47 us.
 
 - VDDL_OK high from 1.54 to 2.17 us during power-up at ss, 0 C, with VDDL and VREF at 0 V (bench system, 1 error). The VDDH ramp coupled through the input pair and held the tap 12 to 17 mV above VREF, which ate most of the built-in offset. The VDDL floor device fixed it.
-- Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches now take a 1 ns maximum step.
+- Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches then took a 1 ns maximum step. With ngspice's default tolerances they now run at up to 5 ns without stopping (Bench run time).
 - Supply bench operating point failed at ss, 0 C with VDDH up and VDDL at 0 V, and every node came out as nan. The bench now starts with every supply at 0 V.
 
 ## Attempts on delay_keeper_mismatch
