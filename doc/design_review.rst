@@ -171,3 +171,36 @@ four cases below by hand calculation. We then ran each case on the schematic.
        fraction of VDDH) and the vref_late bench needs VDDL at 0.1 and
        0.25 V as well.
      - Listed in signoff/pending as vref_late_partial_vddl.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed from its cells and benches, the internal nodes
+of the delay bench at ss_cold, and a run of ``.ci/run`` on a clean clone with
+an empty HOME. The 76 tests passed and every figure of the README's table came
+out the same except the pattern row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The pattern bench timed out on a loaded machine, so the pattern row
+       gave no value and the verdict was SIGNOFF FAIL. Alone on an idle
+       machine it took 23 minutes at tt and 27 at ss_cold, 90% of the
+       default 30-minute time-out, before any extracted layout.
+     - high
+     - Profiled first (design notes, Bench run time). Device evaluation took
+       91% of the time and the resistor strings 13%, and the step count set
+       it. The pattern and system benches now run at ngspice's default
+       tolerances with a 5 ns maximum step. Their error counts stayed at 0
+       at every corner, output edges moved by at most 1.6% of their delay,
+       and the pattern bench took 189 to 228 s a corner here against 800 s
+       at tt before.
+     - Rows pattern, function and function_typical in the sign-off run,
+       within the default time-out. CI time in the README.
