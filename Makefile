@@ -1,9 +1,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check test signoff pending sweeps patterns
+.PHONY: typical check test signoff pending sweeps patterns layout lvs layout-png
 
 typical:
 	$(SIGNOFF) sim signoff/flusi.toml system --corner tt
@@ -14,7 +16,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops make, OPEN and PASS go on
-signoff:
+signoff: layout
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
 
 pending:
@@ -26,3 +28,22 @@ sweeps:
 
 patterns:
 	$(PYTHON) scripts/make_patterns.py
+
+# LAYOUT
+layout: build/gds/shifter_array.gds
+
+build/gds/shifter_array.gds: layout/shifter_array.py
+	$(KLAYOUT_PYTHON) layout/shifter_array.py
+
+# the kit's own KLayout LVS; it reads no .include and no inline $ comments, so it gets a flat copy
+lvs: build/gds/shifter_array.gds
+	mkdir -p build/lvs
+	grep -hv '^\.include' cells/shifter_slice.spice cells/shifter_array.spice | sed 's/ *\$$ .*//' > build/lvs/shifter_array.cdl
+	rm -rf build/lvs/run
+	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/shifter_array.gds --netlist=build/lvs/shifter_array.cdl \
+		--topcell=shifter_array --run_dir=build/lvs/run
+
+layout-png: doc/shifter_array.png
+
+doc/shifter_array.png: build/gds/shifter_array.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/shifter_array.gds $@ --width 2400 --height 300

@@ -52,6 +52,7 @@ let missing = 0
 let worst_mean = -1
 let worst_rise = -1
 let worst_fall = -1
+let best_mean = 1
 foreach bit 0 1 2 3 4 5 6 7
   let bit_rise = -1
   let count = 1
@@ -91,6 +92,8 @@ foreach bit 0 1 2 3 4 5 6 7
 
   let bit_mean = (bit_rise + bit_fall) / 2
   echo bit $bit worst rise $&bit_rise worst fall $&bit_fall
+  let delay_bit{$bit}_ns = bit_mean * 1e9
+  let best_mean = min(best_mean, bit_mean)
   if bit_mean > worst_mean
     let worst_mean = bit_mean
     let worst_rise = bit_rise
@@ -106,6 +109,11 @@ if missing = 0
   print delay_ns
   print rise_ns
   print fall_ns
+  foreach bit 0 1 2 3 4 5 6 7
+    print delay_bit{$bit}_ns
+  end
+  let spread_ns = (worst_mean - best_mean) * 1e9
+  print spread_ns
 else
   echo delay bench: $&missing edges without a crossing, no figures
 end

@@ -47,10 +47,4 @@ XMPO2 OUT d nor VDDH sg13_lv_pmos w=1.5u l=0.18u as=0.51p ad=0.51p ps=3.68u pd=3
 XMNO1 OUT d VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ OUT falls in under 0.5 ns
 XMNO2 OUT ISO VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches XMNO1
 
-* estimated wire loads
-Cwb b VSS 0.5f
-Cwcp cp VSS 1f
-Cwcm cm VSS 1f  $ includes the bottom plate to substrate
-Cwd d VSS 1f
-Cwout OUT VSS 2f
 .ends shifter_slice
