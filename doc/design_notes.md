@@ -66,6 +66,20 @@ From scratch transients of the detector with its bias at VDDH 1.32 V and VDDL 0.
 | comparator | 34.7 | 38.0 | 40 |
 | divider (from VDDL) | 54.6 | 54.5 | 60 |
 
+## Extracted wiring
+
+The slice's wiring capacitance after extraction, summed over every coupling of the net in bit 3 (`signoff extract signoff/shifter_array.toml shifter_array`, Magic, capacitance only). The estimates are the loads the schematic carried before the layout was drawn.
+
+| Net | Estimate (fF) | Extracted (fF) | Largest part |
+|---|---|---|---|
+| B | 0.5 | 1.68 | 0.54 fF to IN |
+| CM | 1.0 | 2.04 | 0.73 fF to VSS, 0.41 fF to CP |
+| CP | 1.0 | 4.26 | 1.11 fF to VSS, 0.75 fF to VDDH |
+| D | 1.0 | 2.33 | 0.62 fF to VSS |
+| OUT | 2.0 | 1.18 | |
+
+The CM to CP part adds to C rather than loading either plate.
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
@@ -88,6 +102,15 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - VDDL_OK high from 1.54 to 2.17 us during power-up at ss, 0 C, with VDDL and VREF at 0 V (bench system, 1 error). The VDDH ramp coupled through the input pair and held the tap 12 to 17 mV above VREF, which ate most of the built-in offset. The VDDL floor device fixed it.
 - Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches now take a 1 ns maximum step.
 - Supply bench operating point failed at ss, 0 C with VDDH up and VDDL at 0 V, and every node came out as nan. The bench now starts with every supply at 0 V.
+
+Layout of the shifter array, checked with the kit's KLayout DRC deck (run_drc.py, no density) and `signoff extract`:
+
+- Gat.a and Gat.b at gate contacts moved sideways off their gates. A moved pad met the gate's poly extension through a 0.01 um overlap, and XMNS's pad came 0.135 um from XMNP's gate. The gate extension now runs through the whole pad, and the pads keep 0.18 um from a neighbouring gate.
+- Gat.d in row B1. XMN1 (W 0.8 um) shared a contact column with XMNI (W 0.3 um), so XMN1's taller active came within 0.04 um of XMNI's gate. The two devices no longer share a column.
+- M1.d on via landings over single contact strips and on the internal nodes SW and ON, under 0.09 um2. The landings were lengthened and SW and ON got wider Metal1.
+- TM1.a at the top-plate lead. The TopMetal1 strip from the capacitor met the TopVia1 landing through a 0.8 um neck. The TopVia1 now sits on the strip's axis.
+- IN0 to IN7 open in LVS after the IN via moved to the other end of the IN bar, because the port labels stayed at the old x. The top cell now takes the pin positions from the slice.
+- Extracted delay 12.44 ns at ss_cold (`signoff sim signoff/shifter_array.toml delay --corner ss_cold`, extracted layout) against 8.61 ns on the schematic without wire loads (same command with `--schematic`). CP carried 4.6 fF, 0.67 fF of it to KEEP, whose wire crossed the whole slice; D carried 3.1 fF, 0.51 fF of it to PRE_N, whose Metal3 line ran over the D track; and IN coupled 0.72 fF into B. Putting the keeper switch under its load, taking PRE_N and ISO off the D track, shortening the D track and the CP link to MP2, and turning the B track away from the IN pads brought it to 11.86 ns (same command and corner).
 
 ## Attempts on delay_keeper_mismatch
 
