@@ -56,10 +56,12 @@ layout: build/gds/shifter_array.gds
 build/gds/shifter_array.gds: layout/shifter_array.py
 	$(KLAYOUT_PYTHON) layout/shifter_array.py
 
-# the kit's own KLayout LVS; it reads no .include and no inline $ comments, so it gets a flat copy
+# The kit's KLayout LVS reads no .include, no inline $ comments and no device on an X line,
+# so it gets a flat CDL copy with M and C lines.
 lvs: build/gds/shifter_array.gds
 	mkdir -p build/lvs
-	grep -hv '^\.include' cells/shifter_slice.spice cells/shifter_array.spice | sed 's/ *\$$ .*//' > build/lvs/shifter_array.cdl
+	grep -hv '^\.include' cells/shifter_slice.spice cells/shifter_array.spice \
+		| sed -E 's/ *\$$ .*//; s/^X([MC])/\1/' > build/lvs/shifter_array.cdl
 	rm -rf build/lvs/run
 	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/shifter_array.gds --netlist=build/lvs/shifter_array.cdl \
 		--topcell=shifter_array --run_dir=build/lvs/run

@@ -64,6 +64,17 @@ def place(parent, cell, x, y):
     parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
+def tap(cell, x, y, height, well):
+    """A 1 um wide well or substrate tap with three contacts, lower left corner at (x, y)."""
+    middle = y + height / 2
+    box(cell, "Activ", x, y, x + 1.0, y + height)
+    for left in (0.08, 0.42, 0.76):
+        box(cell, "Cont", x + left, middle - 0.08, x + left + 0.16, middle + 0.08)
+    box(cell, "Metal1", x + 0.08, middle - 0.13, x + 0.92, middle + 0.13)
+    if not well:
+        box(cell, "pSD", x - 0.03, y - 0.03, x + 1.03, y + height + 0.03)
+
+
 # DEVICES
 class Device:
     """A MOS PCell in a slice, with its contact strips and gate in slice coordinates."""
@@ -215,10 +226,11 @@ def draw_slice(name, cap_w=CAP_W, cap_l=CAP_L):
     mpl1 = Device(cell, "pmos", 0.15, 10.0, 0.72, Y_D1)
 
     # TAPS
-    # An ntap1 draws nBuLay as large as its well, so it is made 0.52 um tall for NBL.a.
-    for kind, x, y, l in [("ntap1", 5.5, VDDL_RAIL[0], 0.52), ("ptap1", 9.5, 4.55, 0.3),
-                          ("ntap1", 6.5, VDDH_RAIL[0], 0.52)]:
-        place(cell, pcell(kind, w="1u", l=f"{l}u"), x, y)
+    # Drawn as plain boxes, the shapes of the kit's ntap1 and ptap1 without their "well" and
+    # "sub!" marks. The kit's KLayout LVS takes a marked tap for a two-terminal device.
+    tap(cell, 5.5, VDDL_RAIL[0], 0.52, well=True)
+    tap(cell, 9.5, 4.55, 0.3, well=False)
+    tap(cell, 6.5, VDDH_RAIL[0], 0.52, well=True)
 
     # RAILS, WELLS AND IMPLANT
     for y0, y1 in (VDDL_RAIL, VSS_RAIL, VDDH_RAIL, TOP_VSS):
