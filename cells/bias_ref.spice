@@ -1,3 +1,5 @@
+.include nmos_stack.spice
+
 .subckt bias_ref VBP BIAS_OK VDDH VSS
 
 * PMOS MIRROR
@@ -7,8 +9,8 @@ XMP2 vbn VBP VDDH VDDH sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * NMOS PAIR, RATIO 4
 * lv NMOS matches poorly at nA, so the pair that sets nUt ln(4) gets the large gate area and the
 * mirror, whose error counts the same, is PMOS.
-XMN1 vbn vbn VSS VSS bias_nstack w=2u
-XMN2 VBP vbn src VSS bias_nstack w=8u
+XMN1 vbn vbn VSS VSS nmos_stack w=2u
+XMN2 VBP vbn src VSS nmos_stack w=8u
 
 * SOURCE RESISTOR
 XR1 src r1 VSS rppd w=0.5u l=1750u  $ 8 MOhm in all, about 9 nA a branch at tt
@@ -36,16 +38,3 @@ XCN vbn VSS cap_cmim w=24u l=24u
 Cw_vbp VBP VSS 2f
 Cw_vbn vbn VSS 2f
 .ends bias_ref
-
-* Eight short NMOS in series. The halo of each device keeps the threshold of the stack up, so it
-* stays in saturation at a few nA at ff_hot, where a single long device would not.
-.subckt bias_nstack D G S B w=2u
-XM1 D G n1 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM2 n1 G n2 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM3 n2 G n3 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM4 n3 G n4 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM5 n4 G n5 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM6 n5 G n6 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM7 n6 G n7 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM8 n7 G S B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-.ends bias_nstack

@@ -1,3 +1,5 @@
+.include nmos_stack.spice
+
 .subckt vddl_detector VDDL VREF VBP BIAS_OK VDDL_OK VDDH VSS
 
 * DIVIDER
@@ -71,10 +73,10 @@ XMKB db VBP VDDH VDDH sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2
 * LOAD MIRROR
 * A small diode on each side keeps the gain of the first stage to a few tens. At full gain the
 * output pole lags a slow ramp by several microseconds and shifts both trips by a few mV.
-XLB db db VSS VSS detector_nstack w=2u
-XLA da db VSS VSS detector_nstack w=2u
-XGB db db VSS VSS detector_nstack w=0.3u  $ a seventh of the mirror
-XGA da da VSS VSS detector_nstack w=0.3u
+XLB db db VSS VSS nmos_stack w=2u
+XLA da db VSS VSS nmos_stack w=2u
+XGB db db VSS VSS nmos_stack w=0.3u  $ a seventh of the mirror
+XGA da da VSS VSS nmos_stack w=0.3u
 
 * SECOND STAGE
 XMN5 o2 da VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -107,16 +109,3 @@ Cw_db db VSS 1f
 Cw_o2 o2 VSS 1f
 Cw_ok VDDL_OK VSS 2f
 .ends vddl_detector
-
-* Eight short NMOS in series. The halo of each device keeps the threshold of the stack up, so
-* the mirror stays in saturation at a few nA at ff_hot, where a single long device would not.
-.subckt detector_nstack D G S B w=2u
-XM1 D G n1 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM2 n1 G n2 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM3 n2 G n3 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM4 n3 G n4 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM5 n4 G n5 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM6 n5 G n6 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM7 n6 G n7 B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-XM8 n7 G S B sg13_lv_nmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-.ends detector_nstack
