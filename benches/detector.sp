@@ -16,8 +16,9 @@ xclamp 0 vddl_ok iso pre_n vddh 0 iso_clamp
 
 * SIMULATION
 * Tight truncation control, because the kit's MOS models otherwise stop some mismatch samples
-* with 'timestep too small' at the power-up or at a trip.
-.option trtol=1 chgtol=1e-16
+* with 'timestep too small' at the power-up or at a trip. abstol is a tenth of the default, since
+* the branch currents are a few nA and one sample at ss_cold stopped at the rising trip without it.
+.option trtol=1 chgtol=1e-16 abstol=1e-13
 .save v(vddl) v(vddl_ok)
 .tran 0.5u 2100u
 

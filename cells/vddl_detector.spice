@@ -84,11 +84,30 @@ XMP5 o2 VBP VDDH VDDH sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VDDL FLOOR
 * low_n is high while VDDL sits below about 0.03 V (ff_hot) to 0.2 V (ss_cold), well under the
-* trip. It holds VDDL_OK low while both comparator inputs are near 0 V (VDDL absent and VREF late),
-* where the pair runs out of headroom and the built-in offset alone no longer decides.
+* trip, or while the VREF gate below reads VREF as absent. It holds VDDL_OK low while VREF is late,
+* where the comparator would otherwise read any VDDL above its offset as present.
 XMP9 low_n VBP VDDH VDDH sg13_lv_pmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ a third of the unit current
-XMN9 low_n VDDL VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ low threshold, leaks a third of XMP9 at ff_hot
+XMN9 low_n VDDL floor_mid VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ low threshold, leaks a third of XMP9 at ff_hot
+XMN11 floor_mid vref_ok VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCL low_n VDDH cap_cmim w=4u l=4u  $ carries low_n up with VDDH before the bias runs
+
+* VREF GATE
+* A pair with four units on VREF against one on VSS, its VREF side loaded by a mirrored sink,
+* reads VREF as present above about 90 mV (45 to 125 mV over corners and mismatch). XCR delays
+* vref_ok by about 4 us, so the comparator settles first while VREF rises through the tap of a
+* partly present VDDL.
+XMRT ref_tail VBP VDDH VDDH sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRA1 ref_side VREF ref_tail VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRA2 ref_side VREF ref_tail VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRA3 ref_side VREF ref_tail VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRA4 ref_side VREF ref_tail VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRB VSS VSS ref_tail VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRS ref_bias VBP VDDH VDDH sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLRB ref_bias ref_bias VSS VSS nmos_stack w=0.6u
+XLRA ref_side ref_bias VSS VSS nmos_stack w=0.4u
+XMRN vref_ok ref_side VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRP vref_ok VBP VDDH VDDH sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCR vref_ok VSS cap_cmim w=2u l=2u  $ also holds vref_ok low while the bias starts
 
 * OUTPUT
 * VDDL_OK stays low until the bias reference reports that it runs.
@@ -108,4 +127,6 @@ Cw_da da VSS 1f
 Cw_db db VSS 1f
 Cw_o2 o2 VSS 1f
 Cw_ok VDDL_OK VSS 2f
+Cw_ref ref_side VSS 1f
+Cw_vref_ok vref_ok VSS 1f
 .ends vddl_detector
