@@ -167,7 +167,12 @@ four cases below by hand calculation. We then ran each case on the schematic.
        0.2 V and the trip window), the built-in offset reads VDDL present,
        so the clamp can release below 0.30 V.
      - medium
-     - Open. The detector needs a VREF-present gate (VREF against a fixed
-       fraction of VDDH) and the vref_late bench needs VDDL at 0.1 and
-       0.25 V as well.
-     - Listed in signoff/pending as vref_late_partial_vddl.
+     - A VREF-present gate in the detector. A second PMOS pair compares
+       VREF with VSS at a ratio-set threshold of 45 to 125 mV and holds
+       VDDL_OK low through the floor device until VREF is present, and for
+       about 4 us more while the comparator settles. Without it VDDL_OK
+       reached VDDH with VDDL at 0.25 V at every corner. A 10 us VREF edge
+       with VDDL at 0.29 V still let it rise at ss, 0 C in a scratch run
+       (design notes).
+     - Project row vref_late_partial_vddl (bench vref_late, VDDL parked at
+       0.1 and 0.25 V, 10 mismatch samples at three corners).

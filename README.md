@@ -67,8 +67,9 @@ The top level is `flusi_bank` (cells/flusi_bank.spice), with this port order: `I
 | shifter_slice | one bit: INV_L1, coupling capacitor, mirror, keeper, standby switch, PRE_N devices, plate short, NOR output driver |
 | shifter_array | eight slices |
 | bias_ref | self-biased PTAT reference on VDDH with its start-up device and a BIAS_OK flag |
-| vddl_detector | rhigh divider with switched-tap hysteresis and a PMOS-input comparator on VDDH against VREF |
+| vddl_detector | rhigh divider with switched-tap hysteresis, a PMOS-input comparator on VDDH against VREF, and a gate that holds VDDL_OK low until VREF is present |
 | iso_clamp | ISO = STBY or not VDDL_OK, PRE_N = VDDL_OK, buffered for eight slices |
+| nmos_stack | eight short NMOS in series, used as the NMOS pair of bias_ref and the mirrors of vddl_detector |
 | flusi_bank | top level |
 
 doc/architecture_changes.md lists where the cells depart from the original plan and why, doc/design_review.rst the review cases and what covers each, and doc/design_notes.md the sizing data and every design failure met.

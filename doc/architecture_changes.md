@@ -20,6 +20,7 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | Bias ready | detector defaults low when its bias is missing | bias_ref has a BIAS_OK output, high once its loop runs, and VDDL_OK is gated by it | VDDL_OK stays low through a VDDH ramp until the bias has started. |
 | Built-in offset | none | input pair 2:1 (tap side two units), about 21 mV of offset towards "VDDL absent" | With VDDL and VREF both at 0 V the comparator must read absent for either sign of its random offset. |
 | VDDL floor | none | a long NMOS gated by VDDL forces VDDL_OK low while VDDL is below about 0.03 V (ff, 85 C) to 0.2 V (ss, 0 C) | At VDDL = VREF = 0 V the input pair has no headroom and the built-in offset alone no longer decides. |
+| VREF gate | none | a second PMOS pair compares VREF with VSS, with four units on VREF against one on VSS and a mirrored sink on the VREF side. Its threshold lies between 45 and 125 mV at every corner and in ten mismatch samples. Its output vref_ok drives an NMOS in series with the floor device, so VDDL_OK stays low until VREF is present and for about 4 us more. It draws 5.5 nA at ff, 85 C. | With VREF late and VDDL between the floor and the trip window, the tap lies above VREF and the comparator reads VDDL present. Without the gate VDDL_OK rose to VDDH with VDDL parked at 0.25 V at every corner (review case 15). |
 | Divider | rhigh or rppd string, compensated | 36 equal rhigh units, tap at 22/36, hysteresis by shorting 3 units once VDDL_OK is high (22/33), MIM capacitors at the tap in the inverse ratio | Both trips are set by a ratio. rhigh needs a fifth of the squares of rppd, and its temperature coefficient cancels in the ratio. |
 | Bias loop | self-biased nA reference, rppd | PTAT loop, NMOS pair 1:4 built from stacks of eight short devices, PMOS mirror, 8 MOhm of rppd, 0.86 pF on the NMOS gate | lv NMOS matches poorly at nA, so the pair gets the large gate area. The capacitor damps ringing caused by the resistor's own capacitance. |
 
@@ -42,4 +43,5 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
+| vref_late_partial_vddl | vref_late.partial_max_pct | 10% of VDDH | every corner, 10 mismatch samples: as vref_late with VDDL parked at 0.1 V and at 0.25 V, the worse of the two |
 | clamped_current | clamped.current_na | 300 nA | ff_hot, VDDL 1.0 V: shifter array with ISO high, PRE_N low and every input high |

@@ -66,6 +66,37 @@ From scratch transients of the detector with its bias at VDDH 1.32 V and VDDL 0.
 | comparator | 34.7 | 38.0 | 40 |
 | divider (from VDDL) | 54.6 | 54.5 | 60 |
 
+The VREF gate came later. A copy of the gate on its own supply, biased by bias_ref, drew 5.45 nA at ff, 85 C with VREF present (5.76 nA in the worst of ten mismatch samples, scratch transients) and 8.5 nA while VREF is absent. The standby bench went from 171.39 nA to 176.87 nA at ff_hot (`signoff sim signoff/flusi.toml standby --corner ff_hot`, schematic). The comparator and the gate together take about 40 nA nominal, the whole of the comparator's share, while the bank stays well inside its 300 nA limit.
+
+## VREF gate
+
+While VREF is late the comparator reads any VDDL whose tap lies above its offset as present, and the floor device only covers VDDL below 0.03 V (ff, 85 C) to 0.2 V (ss, 0 C). The gate compares VREF with VSS in a second PMOS pair. Four units sit on VREF and one on VSS, and the VREF side is loaded by a sink mirrored from its own branch. In weak inversion the threshold follows n Ut ln(k (1 - r) / r), with k the unit ratio and r the sink's share of the tail, so it is set by ratios and temperature rather than by a device threshold. The output vref_ok gates an NMOS in series with the floor device, so low_n stays high, and VDDL_OK low, until VREF is present. The VSS-side device has its drain on VSS, which keeps the pair in saturation with both gates near 0 V.
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| XMRT, tail | 0.5/2 | a small share of the unit current from VBP |
+| XMRA1..4, VREF side | four of 1/2 | four units against one set the threshold with r |
+| XMRB, VSS side | 1/2, gate and drain on VSS | the reference device |
+| XMRS, sink branch | 0.5/8 | feeds the sink mirror from VBP |
+| XLRB, XLRA, sink mirror | nmos_stack 0.6 and 0.4 | long single devices leak more than the tail at ff, 85 C |
+| XMRN, XMRP, output | 0.3/0.13, 0.5/2 | XMRN must beat XMRP with ref_side at 0.41 V at ss, 0 C, and leak under it at ff, 85 C |
+| XCR | cap_cmim 2 x 2 um | holds vref_ok low while the bias starts and delays it by about 4 us |
+| XMN11 | 0.3/0.13 | in series with the floor device XMN9 |
+
+We measured the cell in scratch runs of the detector with its bias (schematic). The threshold was read on a VREF ramp of 1.25 mV/us, rising and falling, so each figure carries a few mV of lag. The delay is from VREF at 0.1 V on a 1 us edge to vref_ok at half of VDDH.
+
+| Corner | Threshold, VREF rising (mV) | Threshold, VREF falling (mV) | Delay (us) |
+|---|---|---|---|
+| tt | 97 | 73 | 3.95 |
+| ss, 0 C | 88 (68 to 94 over ten samples) | 62 (46 to 67) | 4.43 (3.42 to 5.22) |
+| ff, 85 C | 114 (98 to 122) | 97 (82 to 103) | 3.41 (2.71 to 3.87) |
+
+While the bias starts, vref_ok peaked at 0.11 V at 1.28 us at ss, 0 C (0.27 V at 1.41 us in the worst sample), and BIAS_OK crossed half of VDDH only at 1.80 us (1.88 us), so VDDL_OK was held low through that time anyway.
+
+The delay is what covers the rise of VREF through the tap of a partly present VDDL, where both the gate and the comparator read present for a moment. In scratch runs at ss, 0 C, VDDL_OK stayed low for VREF edges up to 10 us with VDDL at 0.25 V and up to 3 us with VDDL at 0.29 V. It rose to VDDH with a 30 us edge at 0.25 V and a 10 us edge at 0.29 V. At ff, 85 C only a 30 us edge at 0.29 V let it rise. A slower VREF edge with VDDL parked just under the trip window is therefore not covered. The benches use a 1 us edge.
+
+The power_on figure now includes the wait for VREF, which the bench brings up 1 us after the end of the VDDH ramp, 11 us after VDDH reaches 90% on the 100 us ramp. It went from 0.87 us (worst corner in the last sign-off run) to 14.85 us (tt), 15.84 us (ss_cold) and 14.0 us (ff_hot) (`signoff sim signoff/flusi.toml power_on --corner CORNER`, schematic).
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
@@ -88,6 +119,10 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - VDDL_OK high from 1.54 to 2.17 us during power-up at ss, 0 C, with VDDL and VREF at 0 V (bench system, 1 error). The VDDH ramp coupled through the input pair and held the tap 12 to 17 mV above VREF, which ate most of the built-in offset. The VDDL floor device fixed it.
 - Pattern bench stopped with 'timestep too small' at 23.52 us at ss, 0 C, on the first rising edge after a low with CM starting from -0.33 V. The pattern and system benches now take a 1 ns maximum step.
 - Supply bench operating point failed at ss, 0 C with VDDH up and VDDL at 0 V, and every node came out as nan. The bench now starts with every supply at 0 V.
+- VDDL_OK at VDDH with VDDL parked at 0.25 V while VREF was late, at tt, ss_cold and ff_hot, and with VDDL at 0.1 V at ff_hot (vref_late bench with the partial runs, `signoff sim signoff/flusi.toml vref_late --corner CORNER --samples 0`, schematic, before the gate). The tap lay above VREF at 0 V, and the floor device had already let go. The VREF gate fixed it. The partial figure is now at most 2.41% of VDDH (ss_cold, ten samples).
+- First cut of the VREF gate read VREF present at 0 V at ff, 85 C (scratch runs). Its mirror load of long single NMOS (l = 1 and 2 um) leaked more than the quarter-unit tail, so the VREF-side node stayed below 0.1 V. The sink is now a mirror of stacked short devices, and the VSS-side drain goes straight to VSS.
+- VREF gate delay of 5 to 10 us with a 4 x 4 um capacitor on vref_ok (scratch runs of an earlier sizing). On the 100 us VDDH ramp VREF arrives 11 us after VDDH reaches 90%, so we estimated power_on at about 21 us at ss, 0 C and did not run it. The capacitor is now 2 x 2 um.
+- Detector bench, 30 samples at ss_cold: sample 7 stopped with 'timestep too small' at the rising trip, trouble with node vref (`signoff sim signoff/flusi.toml detector --corner ss_cold --samples 30`). A 0.1% change of the 10 kOhm VREF resistor or 0.5% of XCR let the same sample run through, which points at the step control rather than the circuit. The detector bench now sets abstol=1e-13, a tenth of the default, for branch currents of a few nA, and all 30 samples run at each of tt, ss_cold and ff_hot.
 
 ## Attempts on delay_keeper_mismatch
 
