@@ -39,7 +39,7 @@ patterns:
 	$(PYTHON) scripts/make_patterns.py
 
 # one bench at one corner a call; a failed run is logged and the next one starts
-crossings:
+crossings: layout
 	@mkdir -p build
 	@echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(CROSSINGS_LOG)
 	@for run in $(CROSSING_RUNS); do \
