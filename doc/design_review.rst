@@ -209,3 +209,16 @@ out the same except the pattern row.
        at tt before.
      - Rows pattern, function and function_typical in the sign-off run,
        within the default time-out. CI time in the README.
+   * - 17
+     - The bias reference and the detector each defined an eight-device
+       NMOS stack with the same body under two names (bias_nstack,
+       detector_nstack), so a change to one could silently miss the other.
+     - low
+     - One cell, nmos_stack, in its own file, included by both. signoff
+       pastes each cell's includes into the run, and ngspice keeps the
+       first of the identical copies with a warning. The detector,
+       divider_step and vref_late figures came out the same at tt, ss_cold
+       and ff_hot before and after, and the standby current at ff_hot read
+       171.39 nA in both.
+     - Rows detector_rise, detector_fall and their mismatch rows,
+       divider_lag, vref_late and standby_current.
