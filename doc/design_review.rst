@@ -222,3 +222,57 @@ out the same except the pattern row.
        171.39 nA in both.
      - Rows detector_rise, detector_fall and their mismatch rows,
        divider_lag, vref_late and standby_current.
+
+Review of the VREF gate
+-----------------------
+
+The VREF-present gate (review case 15) changed the detector, so the changed
+plan had a review of its own. A reviewer who had no part in the design read
+only the specification, the plan and doc/architecture_changes.md, and worked
+the cases below by hand. It found the rising and falling trips, the
+hysteresis, the gate's threshold against 0 V and 0.2 V, the VREF step cases
+of the rows as written, the wake with VREF already present, the collapse,
+the standby current (about 271 nA against 300 nA by its budget) and the load
+on VREF's 10 kOhm source sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A slowly rising VREF defeats the gate. With VDDL parked at 0.25 V
+       the comparator reads VDDL present until VREF passes the tap less the
+       built-in offset (about 0.13 V). The gate passes about 4 us after VREF
+       crosses its own threshold (45 to 125 mV), so a VREF ramp slower than
+       about 9 us (45 mV threshold) lets VDDL_OK rise with VDDL below the
+       trip window. A threshold near 0.16 V would be needed to close it,
+       which the gate's spread cannot reach.
+     - medium
+     - None in the circuit. VREF must reach 0.2 V within 1 us of leaving
+       0 V, or be present before VDDL leaves 0 V, and the README's ports
+       table says so. The scratch runs in the design notes (VREF gate) put
+       the edge that still holds at up to 10 us with VDDL at 0.25 V and up
+       to 3 us at 0.29 V at ss, 0 C.
+     - Project row vref_late_partial_vddl (1 us VREF edge, VDDL parked at
+       0.1 and 0.25 V, 10 mismatch samples at three corners). Slower edges
+       are outside the stated conditions and are not run in CI.
+   * - 19
+     - Wake and power-on now wait for VREF. With VREF stepped on as VDDL
+       starts its ramp, VDDL_OK waits for the gate's 4 us delay, and the
+       outputs are correct about 3.9 us after VDDL reaches 90% at ss, 0 C,
+       against 2 us. A VREF that arrives 30 us after VDDH makes power-on
+       take about 34 us against 20 us.
+     - low
+     - None in the circuit. VREF must be present at least 5 us before
+       VDDL starts to rise, and within 11 us of VDDH reaching 90% for the
+       power-on time to hold, and the README's ports table says so. The
+       power_on figure includes the wait for VREF, which its bench brings up
+       1 us after the end of the VDDH ramp.
+     - Rows wake (bench supply, VREF present 22 us before VDDL rises) and
+       power_on (VREF 1 us after the VDDH ramp, 14.0 to 15.8 us on the
+       schematic).
