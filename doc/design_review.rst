@@ -269,8 +269,8 @@ on VREF's 10 kOhm source sound.
        take about 34 us against 20 us.
      - low
      - None in the circuit. VREF must be present at least 5 us before
-       VDDL starts to rise, and within 11 us of VDDH reaching 90% for the
-       power-on time to hold, and the README's ports table says so. The
+       VDDL starts to rise, and start its rise within 11 us of VDDH
+       reaching 90% for the power-on time to hold, and the README's ports table says so. The
        power_on figure includes the wait for VREF, which its bench brings up
        1 us after the end of the VDDH ramp.
      - Rows wake (bench supply, VREF present 22 us before VDDL rises) and
