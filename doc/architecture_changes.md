@@ -34,6 +34,12 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | vddl_detector | VDDL VREF VBP BIAS_OK VDDL_OK VDDH VSS |
 | iso_clamp | STBY VDDL_OK ISO PRE_N VDDH VSS |
 
+With the VREF gate, the detector needs its reference in time, so the bank's interface gains three sequencing rules (review cases 18 and 19):
+
+- VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V.
+- VREF is present at least 5 us before VDDL starts to rise, for the wake time to hold.
+- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time to hold. VDDL_OK follows VREF by about 4 us, so the power-on budget line of 10 us no longer applies when VREF comes after VDDH.
+
 ## Rows added by the project
 
 | Row | Figure | Limit | Condition |
