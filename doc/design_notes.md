@@ -251,6 +251,6 @@ The row holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45
 
 After the mirror cut was added (review case 13) the sign-off run of 2026-12-21 gave 27.0 to 34.1 ns on the schematic.
 
-On the extracted array the sign-off run of 2026-12-22 (`signoff run signoff/flusi.toml`) gave 31.7 to 39.5 ns in eight of ten samples. In the other two an output stopped switching: bit 5 of sample 7 stayed high from its first rising edge on, and bit 1 of sample 2 from its third falling edge, so MN1 lost the fight with the keeper there. The extracted netlist numbers its devices differently from the schematic, so the samples draw different mismatch and cannot be matched one for one with the schematic run. A stuck output is a functional failure at a supply point that the specification allows, so this row needs a new design of the keeper against MN1, not only more speed.
+On the extracted array the sign-off run of 2026-12-22 (`signoff run signoff/flusi.toml`) gave 31.7 to 39.5 ns in eight of ten samples. The other two gave no value. Bit 5 of sample 7 rose once and then stayed high through every falling edge, so MN1 lost the fight with the keeper there. Bit 1 of sample 2 did not fall within the 79 ns left after its last falling edge, so it was either stuck or slower than 79 ns. The extracted netlist numbers its devices differently from the schematic, so the samples draw different mismatch and cannot be matched one for one with the schematic run. A stuck output is a functional failure at a supply point that the specification allows, so this row needs a new design of the keeper against MN1, not only more speed.
 
 The row stays in signoff/pending as a listed miss.
