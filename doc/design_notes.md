@@ -99,7 +99,7 @@ The power_on figure now includes the wait for VREF, which the bench brings up 1 
 
 ## Crossings
 
-The sign-off corners put the slow process with the low supplies and the fast one with the high supplies. The crossings below mix them within the specification's ranges: a process skewed between NMOS and PMOS, the fast process hot at the lowest VDDL, and the passives at the extreme opposite to the transistors. They are kept out of CI in crossings/flusi.toml, which has the same cells and spice options as signoff/flusi.toml and the same limits, each held at the corner's own VDDH and VDDL. `make crossings` runs each bench once at each corner with `signoff sim`, nominal devices, and writes build/crossings.log.
+The sign-off corners put the slow process with the low supplies and the fast one with the high supplies. The crossings below mix them within the specification's ranges: a process skewed between NMOS and PMOS, the fast process hot at the lowest VDDL, and the passives at the extreme opposite to the transistors. They are kept out of CI in crossings/flusi.toml, which has the same cells, layout and spice options as signoff/flusi.toml and the same limits, each held at the corner's own VDDH and VDDL. The delay is held to 25 ns there as well, which is stricter than the specification at VDDL 0.45 V, and again at the delay row's own supplies (row delay_row, VDDL 0.5 V, VDDH 1.08 V). `make crossings` runs each bench once at each corner with `signoff sim`, nominal devices, and writes build/crossings.log.
 
 | Corner | Process | Temp (C) | VDDH (V) | VDDL (V) | res, cap |
 |---|---|---|---|---|---|
@@ -109,23 +109,23 @@ The sign-off corners put the slow process with the low supplies and the fast one
 | ss_cold_bcs | ss | 0 | 1.08 | 0.45 | bcs |
 | ff_hot_wcs | ff | 85 | 1.32 | 1.0 | wcs |
 
-The shifter array is shown by delay at every crossing and by hold and clamped at the three hot ones, where MN1 leaks most against the keeper and the clamped mirror conducts most. The detector with its bias is shown by divider_step, detector and vref_late, and the whole bank by supply. Pattern and system were left out, since each takes 20 minutes or more.
+The shifter array is shown by delay at every crossing and by hold and clamped at the three hot ones, where MN1 leaks most against the keeper and the clamped mirror conducts most. The detector with its bias is shown by divider_step, detector and vref_late, and the whole bank by supply. Pattern and system were left out, because the short benches already show each block and those two take several minutes a corner.
 
-Every figure below is from the schematic, in the run of `make crossings` on 2026-12-22 (31 runs, 16 minutes on one core). Every row was met.
+A first run on the schematic, before the array was drawn and the VREF gate added, met every row. Its closest figure was the delay at ss_cold_bcs, 23.8 ns at VDDL 0.45 V. The table is from the second run of `make crossings` on 2026-12-22 (31 runs, 23 minutes on one core), with the shifter array extracted from its layout and the other blocks on the schematic. The delay_row figures come from `signoff sim crossings/flusi.toml delay --corner CORNER --at vdd=1.08 --at vddl=0.5` on the same day and netlists.
 
 | Corner | Bench | Figures | Rows |
 |---|---|---|---|
-| sf_cold | delay | delay 9.54 ns (rise 10.80, fall 8.29) | delay met |
-| fs_hot | delay | delay 1.05 ns (rise 1.36, fall 0.75) | delay met |
-| ff_hot_low | delay | delay 2.45 ns (rise 3.08, fall 1.82) | delay met |
-| ff_hot_wcs | delay | delay 0.76 ns (rise 0.98, fall 0.53) | delay met |
-| ss_cold_bcs | delay | delay 23.81 ns (rise 20.99, fall 26.63) | delay met |
+| sf_cold | delay | 12.04 ns (rise 13.54, fall 10.54); at VDDL 0.5 V, VDDH 1.08 V 6.27 ns | delay, delay_row met |
+| fs_hot | delay | 1.18 ns (rise 1.56, fall 0.79); at the row's supplies 3.11 ns | delay, delay_row met |
+| ff_hot_low | delay | 2.95 ns (rise 3.79, fall 2.12); at the row's supplies 2.31 ns | delay, delay_row met |
+| ff_hot_wcs | delay | 0.85 ns (rise 1.13, fall 0.56); at the row's supplies 2.33 ns | delay, delay_row met |
+| ss_cold_bcs | delay | 31.16 ns (rise 27.80, fall 34.51); at the row's supplies 11.58 ns | delay missed at VDDL 0.45 V, delay_row met |
 | fs_hot | hold | 0.00028% of VDDH | hold met |
-| ff_hot_low | hold | 0.00053% of VDDH | hold met |
+| ff_hot_low | hold | 0.00045% of VDDH | hold met |
 | ff_hot_wcs | hold | 0.00045% of VDDH | hold met |
-| fs_hot | clamped | 38.9 nA (12.8 nA from VDDH, 26.2 nA from VDDL) | clamped_current met |
-| ff_hot_low | clamped | 75.1 nA (32.8 nA from VDDH, 42.3 nA from VDDL) | clamped_current met |
-| ff_hot_wcs | clamped | 103.3 nA (32.3 nA from VDDH, 71.1 nA from VDDL) | clamped_current met |
+| fs_hot | clamped | 38.9 nA (12.8 nA from VDDH, 26.1 nA from VDDL) | clamped_current met |
+| ff_hot_low | clamped | 75.0 nA (32.7 nA from VDDH, 42.3 nA from VDDL) | clamped_current met |
+| ff_hot_wcs | clamped | 103.2 nA (32.1 nA from VDDH, 71.0 nA from VDDL) | clamped_current met |
 | sf_cold | divider_step | lag 0.060 us, decision 0.51 us, clamp 0.80 us | divider_lag met |
 | fs_hot | divider_step | lag 0.018 us, decision 0.42 us, clamp 1.07 us | divider_lag met |
 | ff_hot_low | divider_step | lag 0.056 us, decision 0.59 us, clamp 0.64 us | divider_lag met |
@@ -135,21 +135,21 @@ Every figure below is from the schematic, in the run of `make crossings` on 2026
 | fs_hot | detector | rise 0.3718 V, fall 0.3393 V, hysteresis 32.5 mV | detector_rise, detector_fall met |
 | ff_hot_low | detector | rise 0.3741 V, fall 0.3412 V, hysteresis 32.9 mV | detector_rise, detector_fall met |
 | ff_hot_wcs | detector | rise 0.3741 V, fall 0.3410 V, hysteresis 33.1 mV | detector_rise, detector_fall met |
-| ss_cold_bcs | detector | rise 0.3590 V, fall 0.3276 V, hysteresis 31.5 mV | detector_rise, detector_fall met |
-| sf_cold | vref_late | VDDL_OK at most 1.80% of VDDH, 100% once VDDL is up | vref_late met |
-| fs_hot | vref_late | VDDL_OK at most 1.03% of VDDH, 100% once VDDL is up | vref_late met |
-| ff_hot_low | vref_late | VDDL_OK at most 0.82% of VDDH, 100% once VDDL is up | vref_late met |
-| ff_hot_wcs | vref_late | VDDL_OK at most 0.77% of VDDH, 100% once VDDL is up | vref_late met |
-| ss_cold_bcs | vref_late | VDDL_OK at most 2.57% of VDDH, 100% once VDDL is up | vref_late met |
-| sf_cold | supply | wake 0.42 us, glitch 2.26% of VDDH, collapse 0 us | wake, glitch met |
-| fs_hot | supply | wake 0 us, glitch 1.86% of VDDH, collapse 0.07 us | wake, glitch met |
-| ff_hot_low | supply | wake 0.51 us, glitch 1.70% of VDDH, collapse 0 us | wake, glitch met |
-| ff_hot_wcs | supply | wake 0 us, glitch 1.71% of VDDH, collapse 0.05 us | wake, glitch met |
-| ss_cold_bcs | supply | wake 0.38 us, glitch 2.99% of VDDH, collapse 0 us | wake, glitch met |
+| ss_cold_bcs | detector | rise 0.3591 V, fall 0.3276 V, hysteresis 31.5 mV | detector_rise, detector_fall met |
+| sf_cold | vref_late | VDDL_OK at most 1.80% of VDDH, 1.83% with VDDL partly up | vref_late, vref_late_partial_vddl met |
+| fs_hot | vref_late | 1.03%, 1.05% | vref_late, vref_late_partial_vddl met |
+| ff_hot_low | vref_late | 0.82%, 0.83% | vref_late, vref_late_partial_vddl met |
+| ff_hot_wcs | vref_late | 0.77%, 0.78% | vref_late, vref_late_partial_vddl met |
+| ss_cold_bcs | vref_late | 2.57%, 2.62% | vref_late, vref_late_partial_vddl met |
+| sf_cold | supply | wake 0.42 us, glitch 1.83% of VDDH, collapse 0 us | wake, glitch met |
+| fs_hot | supply | wake 0 us, glitch 1.65% of VDDH, collapse 0.07 us | wake, glitch met |
+| ff_hot_low | supply | wake 0.50 us, glitch 1.52% of VDDH, collapse 0 us | wake, glitch met |
+| ff_hot_wcs | supply | wake 0 us, glitch 1.52% of VDDH, collapse 0.05 us | wake, glitch met |
+| ss_cold_bcs | supply | wake 0.38 us, glitch 2.53% of VDDH, collapse 0 us | wake, glitch met |
 
 The decision and clamp times of divider_step and the collapse time of supply have no row and are listed for the record.
 
-The closest figure is the delay at ss_cold_bcs, 23.8 ns against 25 ns, set by the falling edge (26.6 ns). That is at VDDL 0.45 V, below the specification's delay condition of 0.5 V, so the 25 ns limit is applied there as a stricter check. No mismatch run was made at this crossing.
+One check was missed. At ss_cold_bcs, VDDL 0.45 V, the extracted array's delay is 31.2 ns, set by the falling edge (34.5 ns), against the 25 ns that the crossing applies beyond the specification. The wiring that extraction adds to CP and D (Extracted wiring) costs most where MN1 and MP2 are weakest, so the figure rose from 23.8 ns on the schematic. At the delay row's own supplies the same crossing gives 11.6 ns. The case is listed in signoff/pending as crossing_delay_ss_cold_bcs. The pattern row, which runs at VDDL 0.45 V, needs each edge within its 250 ns half-cycle and is met at ss_cold.
 
 ## Hold under mismatch
 
