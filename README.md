@@ -1,6 +1,6 @@
 # Flusi
 
-Flusi is an eight-bit up-level-shifter bank with domain isolation for IHP SG13G2. It carries signals from a power-gated near-threshold core (VDDL, 0.45 to 1.0 V) into a 1.2 V always-on domain (VDDH, 1.08 to 1.32 V), from 0 to 85 C. Each bit is a capacitor-coupled level shifter after the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2), moved to sg13_lv MOS and cap_cmim, with an NMOS standby switch that removes the original's lowest operating frequency. A shared detector watches VDDL, and a shared clamp holds every output low while VDDL is absent or standby is asserted. Everything is transistors on the kit's devices.
+Flusi is an eight-bit up-level-shifter bank with domain isolation for IHP SG13G2. It carries signals from a power-gated near-threshold core (VDDL, 0.45 to 1.0 V) into a 1.2 V always-on domain (VDDH, 1.08 to 1.32 V), from 0 to 85 C. Each bit is a capacitor-coupled level shifter after the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2), moved to sg13_lv MOS and cap_cmim, with an NMOS standby switch that removes the original's lowest operating frequency. A shared detector watches VDDL, and a shared clamp holds every output low while VDDL is absent or standby is asserted. Everything is transistors on the kit's devices, and the eight slices are drawn as a matched array whose extracted layout is what sign-off simulates.
 
 ```
              VDDL domain                 |                VDDH domain
@@ -13,39 +13,61 @@ Flusi is an eight-bit up-level-shifter bank with domain isolation for IHP SG13G2
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run that `make check` makes (`signoff run signoff/flusi.toml`, corners tt, ss_cold and ff_hot), run on 2026-12-21. The worst figure over the corners the row names is shown.
+The figures below come from the sign-off runs of 2026-12-22 (`signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml`, corners tt, ss_cold and ff_hot). The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
 
-| Row | Bench | Condition | Limit | Worst figure | Corner |
-|---|---|---|---|---|---|
-| function_typical | system | whole sequence at tt | 0 errors | 0 | tt |
-| function | system | whole sequence, every corner | 0 errors | 0 | all three |
-| pattern | pattern | 100 cycles at 2 MHz, VDDL 0.45 V, every corner | 0 errors | 0 | all three |
-| delay | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 9.18 ns | ss_cold |
-| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 10.25 ns | tt |
-| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 94.3 fJ | tt |
-| standby_current | standby | whole bank, STBY high, inputs low, VDDL 0.5 V | at most 300 nA | 171 nA | ff_hot |
-| hold | hold | 1 ms static high and low | at most 10% of VDDH | 0.0005% | ff_hot |
-| wake | supply | VDDL 0 to 0.5 V in 1 us, from 90% to outputs correct | at most 2 us | 0.31 us | tt |
-| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 3.0% | ss_cold |
-| power_on | power_on | VDDH ramp in 1 us and 100 us, VDDL present | at most 20 us | 0.87 us | ss_cold |
-| detector_rise | detector | rising trip, quasi-static | 0.30 to 0.43 V | 0.359 to 0.374 V | all three |
-| detector_fall | detector | rising minus falling trip | at least 1 mV | 32.2 mV | ss_cold |
-| detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.344 to 0.390 V | all three |
-| detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 30.4 mV | ss_cold |
-| model_delay | model | Verilog-A against transistors, VDDL 0.5 V | at most 15% | not built yet |  |
+| Row | Bench | Condition | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|---|---|
+| function_typical | system | whole sequence at tt | 0 errors | 0 | tt | extracted array |
+| function | system | whole sequence, every corner | 0 errors | 0 | all three | extracted array |
+| pattern | pattern | 100 cycles at 2 MHz, VDDL 0.45 V, every corner | 0 errors | 0 | all three | extracted array |
+| delay (shifter_array) | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 11.86 ns | ss_cold | extracted layout |
+| delay | delay | as above, in the bank's configuration | at most 25 ns | 11.74 ns | ss_cold | extracted array |
+| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 12.97 ns | tt | extracted array |
+| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 102.0 fJ | tt | extracted array |
+| standby_current | standby | whole bank, STBY high, inputs low, VDDL 0.5 V | at most 300 nA | 176.6 nA | ff_hot | extracted array |
+| hold | hold | 1 ms static high and low | at most 10% of VDDH | 0.00045% | ff_hot | extracted array |
+| wake | supply | VDDL 0 to 0.5 V in 1 us, from 90% to outputs correct | at most 2 us | 0.31 us | all three | extracted array |
+| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 2.56% | ss_cold | extracted array |
+| power_on | power_on | VDDH ramp in 1 us and 100 us, VDDL present | at most 20 us | 15.84 us | ss_cold | extracted array |
+| detector_rise | detector | rising trip, quasi-static | 0.30 to 0.43 V | 0.359 to 0.374 V | all three | schematic |
+| detector_fall | detector | rising minus falling trip | at least 1 mV | 32.2 mV | ss_cold | schematic |
+| detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.344 to 0.390 V | all three | schematic |
+| detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 30.4 mV | ss_cold | schematic |
+| model_delay | model | Verilog-A against transistors, VDDL 0.5 V | at most 15% | not built yet | | |
+
+The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
 
 Rows that the project added after its design reviews (doc/design_review.rst):
 
-| Row | Bench | Condition | Limit | Worst figure | Corner |
-|---|---|---|---|---|---|
-| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 10.9 ns | ss_cold |
-| delay_keeper_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 34.1 ns, unmet | ss_cold |
-| rewake_stress | rewake | collapse and re-wake at VDDL 1.0 V, inputs high to low | at most 1.65 V | 1.51 V | tt |
-| divider_lag | divider_step | VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.066 us | ff_hot |
-| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.4% | ss_cold |
-| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 103 nA | ff_hot |
+| Row | Bench | Condition | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|---|---|
+| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 14.08 ns | ss_cold | extracted array |
+| delay_keeper_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 31.7 to 39.5 ns in 8 samples, no value in 2, unmet | ss_cold | extracted array |
+| hold_mismatch | hold | 10 samples, 1 ms static high and low | at most 10% of VDDH | 0.00076% | ff_hot | extracted array |
+| rewake_stress | rewake | collapse and re-wake at VDDL 1.0 V, inputs high to low | at most 1.65 V | 1.45 V | tt | extracted array |
+| divider_lag | divider_step | VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.066 us | ff_hot | schematic |
+| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.36% | ss_cold | schematic |
+| vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 2.41% | ss_cold | schematic |
+| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 103.2 nA | ff_hot | extracted array |
 
-delay_keeper_mismatch and model_delay stand open in signoff/pending, so the verdict is SIGNOFF OPEN.
+In delay_keeper_mismatch two samples gave no figure. In one of them an output stayed high after its first falling input, because MN1 lost to the keeper. The other did not fall within the 79 ns left after its last edge. The row, model_delay and fault_mirror_reversed stand open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN. signoff/shifter_array.toml gives SIGNOFF PASS.
+
+The crossed corners outside CI (`make crossings`, doc/design_notes.md) meet every row but one check that is stricter than the specification: at ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 31.2 ns against 25 ns. It is listed in signoff/pending. At the delay row's own supplies that crossing gives 11.6 ns.
+
+## Layout
+
+The shifter array is drawn by layout/shifter_array.py (`make layout`, into build/gds/) from the kit's PCells, with plain boxes for wires and taps. One slice, 11.7 x 11.6 um, is placed eight times at one pitch in the same orientation. INV_L1's PMOS and MP1 sit in a VDDL NWell along the bottom over the VDDL rail. Two NMOS rows lie on either side of the VSS rail, and the VDDH PMOS row, the VDDH rail and the two 10 um keeper loads are above them. The VDDL and VDDH wells are 4.9 um apart (the kit asks 1.8 um), and the substrate is tapped on VSS only. The cap_cmim lies over the NMOS rows with its bottom plate on CM, and its top plate (CP) leaves in TopMetal1. The eight capacitors stand in one row at the slice pitch, and a dummy capacitor with both plates on VSS stands one pitch beyond each end, with the rails and wells carried through, so every slice sees the same surroundings.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 1272.4 um2, of which the end columns take about 185 um2 | `signoff run signoff/shifter_array.toml` |
+| DRC (kit's KLayout deck) | 0 errors | same |
+| LVS (Magic and netgen) | match, the two dummies dropped as shorted | same |
+| LVS (kit's KLayout deck, `make lvs`) | "Netlists match", status PASS | `make lvs`, 2026-12-22 |
+| delay, extracted | 4.22 ns (tt), 11.86 ns (ss_cold), 2.29 ns (ff_hot) | `signoff run signoff/shifter_array.toml` |
+| bit spread at tt | 0.112 ns (4.092 to 4.204 ns) | `signoff run signoff/flusi.toml`, delay at tt |
+
+Bit 3, which the delay bench starts from the drifted state of a long low, is the slowest bit. The other seven lie within 0.021 ns of each other. doc/shifter_array.png shows the array (`make layout-png`).
 
 ## Ports
 
@@ -60,12 +82,18 @@ The top level is `flusi_bank` (cells/flusi_bank.spice), with this port order: `I
 | VDDL_OK | output | VDDH | detector decision, high while VDDL is present |
 | VDDH, VDDL, VSS | supply | | one common ground |
 
+VDDL_OK waits for VREF, so the always-on domain must deliver VREF in time (review cases 18 and 19):
+
+- VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V. A slower VREF edge with VDDL parked just below the trip window can release the clamp.
+- VREF is present at least 5 us before VDDL starts to rise, for the wake time.
+- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time. VDDL_OK follows VREF by about 4 us.
+
 ## Cells
 
 | Cell | Contents |
 |---|---|
 | shifter_slice | one bit: INV_L1, coupling capacitor, mirror, keeper, standby switch, PRE_N devices, plate short, NOR output driver |
-| shifter_array | eight slices |
+| shifter_array | eight slices, drawn by layout/shifter_array.py |
 | bias_ref | self-biased PTAT reference on VDDH with its start-up device and a BIAS_OK flag |
 | vddl_detector | rhigh divider with switched-tap hysteresis, a PMOS-input comparator on VDDH against VREF, and a gate that holds VDDL_OK low until VREF is present |
 | iso_clamp | ISO = STBY or not VDDL_OK, PRE_N = VDDL_OK, buffered for eight slices |
@@ -81,6 +109,7 @@ The project needs:
 - `signoff`, the sign-off command installed on the machine. It runs the benches at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT.
 - Python 3 with numpy, and pytest for the tests.
+- A Python with the klayout module ($PYTHON_EXE, else python3) for the layout script, its picture and the kit's KLayout LVS. signoff brings KLayout's DRC, Magic and netgen itself.
 
 ## Use
 
@@ -88,8 +117,22 @@ The project needs:
 |---|---|
 | `make` | the whole-sequence bench (power-up, wake, pattern, standby, collapse) at the typical corner |
 | `make check` | the tests, `signoff run` on every configuration in signoff/, and the list of open items; this is what CI runs |
+| `make layout` | draws the shifter array into build/gds/shifter_array.gds; `make check` does this first |
+| `make lvs` | the kit's own KLayout LVS on the drawn array, in build/lvs/ |
+| `make layout-png` | doc/shifter_array.png from the GDS |
 | `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, outside CI, logged to build/crossings.log |
 | `make sweeps` | drain current against channel length at the slow and fast corners |
 | `make patterns` | writes the pseudo-random stimuli into tests/cases/ again |
 
 signoff/pending lists everything that is not met or not built yet.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail a check that passes without it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| half_capacitor | bit 5's coupling capacitor drawn at 3 x 1.5 um | LVS of signoff/shifter_array.toml (area 4.5 against 9 um2) |
+| standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (26.8 uA against 300 nA in a scratch run of the faulty copy) |
+
+fault_mirror_reversed waits for the Verilog-A model and is listed in signoff/pending.
