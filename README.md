@@ -126,6 +126,8 @@ The project needs:
 
 signoff/pending lists everything that is not met or not built yet.
 
+The whole of CI (`.ci/run`, which ends in `make check`) took 12 minutes 41 seconds on 8 cores (95 CPU-minutes) on 2026-12-22, in a fresh clone with an empty HOME, and gave the figures of the Results tables. The longest bench, pattern, takes 4 minutes 43 seconds at ss_cold on the extracted array (`signoff sim signoff/flusi.toml pattern --corner ss_cold`), within the sign-off's default 30-minute time-out and the 10 minutes that we allow a bench.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail a check that passes without it.

@@ -239,6 +239,8 @@ Layout of the shifter array, checked with the kit's KLayout DRC deck (run_drc.py
 - TM1.a at the top-plate lead. The TopMetal1 strip from the capacitor met the TopVia1 landing through a 0.8 um neck. The TopVia1 now sits on the strip's axis.
 - IN0 to IN7 open in LVS after the IN via moved to the other end of the IN bar, because the port labels stayed at the old x. The top cell now takes the pin positions from the slice.
 - Extracted delay 12.44 ns at ss_cold (`signoff sim signoff/shifter_array.toml delay --corner ss_cold`, extracted layout) against 8.61 ns on the schematic without wire loads (same command with `--schematic`). CP carried 4.6 fF, 0.67 fF of it to KEEP, whose wire crossed the whole slice; D carried 3.1 fF, 0.51 fF of it to PRE_N, whose Metal3 line ran over the D track; and IN coupled 0.72 fF into B. Putting the keeper switch under its load, taking PRE_N and ISO off the D track, shortening the D track and the CP link to MP2, and turning the B track away from the IN pads brought it to 11.86 ns (same command and corner).
+- The kit's KLayout LVS (`make lvs`) did not match. The ntap1 and ptap1 PCells carry "well" and "sub!" marks, which the kit's deck extracts as two-terminal tap devices with the wells on nodes of their own, and its netlist reader takes no device from an X line. The taps are now drawn as plain Activ, Cont and Metal1 (and pSD) boxes, as in the kit's standard cells, and `make lvs` writes its CDL copy with M and C lines. The deck then reported "Netlists match", and signoff's DRC, LVS and delay rows on signoff/shifter_array.toml stayed as they were.
+- Magic's extraction ran for 11 minutes without ending on a first draft of the standby-gate fault patch, whose Via1 landing abutted the D strip at 2.655 um. Moving the new Metal4 route 15 nm to the left let the extraction finish in under 2 s and match the patched schematic.
 
 ## Attempts on delay_keeper_mismatch
 
