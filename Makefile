@@ -14,7 +14,7 @@ CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach corner,$(HOT),hold:$(corner) clamped:$(corner)) \
 	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner)))
 
-.PHONY: typical check test signoff pending sweeps patterns crossings layout lvs layout-png
+.PHONY: typical check test signoff pending sweeps patterns crossings layout lvs layout-png model long
 
 typical:
 	$(SIGNOFF) sim signoff/flusi.toml system --corner tt
@@ -25,7 +25,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops make, OPEN and PASS go on
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
 
 pending:
@@ -49,6 +49,18 @@ crossings: layout
 	  echo "== exit $$status, $$(( $$(date +%s) - start )) s" | tee -a $(CROSSINGS_LOG); \
 	done
 	@grep '^row ' $(CROSSINGS_LOG) || true
+
+# MODEL
+model: build/model/flusi_bank.osdi
+
+build/model/flusi_bank.osdi: model/flusi_bank.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# sequences too long for CI, on the model fitted at tt; the figures go into doc/design_notes.md
+long: model
+	$(SIGNOFF) sim signoff/flusi.toml model --corner tt --out build/long/fit
+	$(PYTHON) scripts/long_runs.py build/long/fit/spec/model/tt build/long
 
 # LAYOUT
 layout: build/gds/shifter_array.gds
