@@ -1,0 +1,123 @@
+# Flusi level-shifter bank, IHP SG13G2
+
+Flusi carries eight signals from a power-gated near-threshold core (VDDL, 0.45 to 1.0 V) into a 1.2 V always-on domain (VDDH, 1.08 to 1.32 V). Each bit is a capacitor-coupled up-level shifter with an NMOS standby switch, built from sg13_lv MOS and a cap_cmim coupling capacitor. A VDDL-presence detector and an isolation clamp, shared by the eight bits, hold every output low while VDDL is absent or standby is asserted. When VDDL returns, each bit takes its state from its static input.
+
+The bank is a transistor-level hard macro. The eight slices with their capacitors are drawn as one matched array, and the bias, detector and clamp are delivered as schematics. Flusi has no clocked logic: the clamp is a static transistor-level gate inside the bank, so there is no logic testbench, reset test, OpenROAD flow or logic fault.
+
+## Block diagram
+
+```
+             VDDL domain                 |                VDDH domain
+ IN[i] -> INV_L1 -> B -> MP1/MN1 ==|== C ==|== MP2/MN2 + standby switch (gate CP) -> D -> NOR -> OUT[i]
+   +----------------------------> mirror enable (MN3)  ^ PRE_N                          ^ ISO
+                                                     shifter_slice x8 = shifter_array
+ VDDL -> divider -> vddl_detector <- VREF
+                      ^ bias_ref         +-> VDDL_OK -> iso_clamp <- STBY --> ISO, PRE_N to all slices
+```
+
+## Pins
+
+The top level is the subcircuit `flusi_bank` in cells/flusi_bank.spice. The Verilog-A model has the same ports in the same order.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| IN0 to IN7 | input | VDDL | data from the core, each driven by a VDDL inverter; gate load of INV_L1 and MN3 only |
+| OUT0 to OUT7 | output | VDDH | shifted data, non-inverting; low while isolated |
+| STBY | input | VDDH | standby from the always-on controller; high forces every output low |
+| VREF | input | 0.200 V | reference from the always-on domain, gate load only |
+| VDDL_OK | output | VDDH | detector decision, high while VDDL is present |
+| VDDH | supply | 1.08 to 1.32 V | always-on supply |
+| VDDL | supply | 0.45 to 1.0 V, or absent | core supply, may be switched off |
+| VSS | ground | | common to both domains |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDH | 1.08 | 1.2 | 1.32 | V |
+| VDDL, operating | 0.45 | 0.5 | 1.0 | V |
+| Temperature | 0 | 27 | 85 | C |
+| VREF | | 0.200 | | V |
+| Output load (per bit) | | 20 fF and one sg13g2_buf_1 | | |
+| Input toggle rate | | | 10 | MHz |
+
+The characterisation drives each input from an sg13g2_inv_1 on VDDL and feeds VREF through 10 kOhm.
+
+The detector needs its reference in time, so the always-on domain must keep these sequencing rules:
+
+- VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V.
+- VREF is present at least 5 us before VDDL starts to rise, so that the wake time holds.
+- VREF starts to rise within 11 us of VDDH reaching 90%, so that the power-on time holds. VDDL_OK follows VREF by about 4 us.
+
+STBY may be asserted and released at any time while VDDH is up. The bank needs no order between VDDH and VDDL: VDDL may be present or absent while VDDH ramps, and outputs stay low until the detector has decided.
+
+## Function
+
+| Mode | Condition | OUT | Shifter core |
+|---|---|---|---|
+| Normal | VDDL_OK high, STBY low | follows IN | switches |
+| Standby | STBY high, VDDL present | low | follows IN, leakage only |
+| VDDL absent | VDDL_OK low | low | D held high, pull-down open, plates shorted |
+| VDDH power-up | VDDH ramps | low until the detector has decided | bias starts, detector decides |
+| Wake | VDDL_OK rises, STBY low | input-high bits rise once, input-low bits stay low | evaluates its static input |
+| Collapse | VDDL falls below the falling trip | input-high bits fall once | held |
+
+### Which path moves CP
+
+CP is the top plate of the coupling capacitor and the gate of MP2 and of the standby switch. CM is the bottom plate and the gate of MN2.
+
+On a rising input, B falls. MN3, whose source returns to B, and MN4 (gate D, still high) turn the mirror MP3/MP4 on, and MP4 lifts CP. MP1 (0.15/0.18 um) only holds CM near VDDL and gives CM almost no step of its own, so C does not carry CP up by coupling. CP rises on the mirror current alone. Once CP is about halfway, the pull-down stack (standby switch, PRE_N switch and MN2) wins against MP2, D falls, MN4 cuts the mirror, and the keeper, which D now switches on, carries CP the rest of the way to VDDH. Between those two points MP2 and the pull-down conduct together, which is the crowbar current of the D stage.
+
+On a falling input, B rises and MN1 pulls CP to ground. C is bootstrapped, so CM is carried below ground, MN2 turns off hard and MP2 raises D with its full gate drive. MN1 discharges only the parasitics of CP and the keeper's current, because C moves as a whole.
+
+CRWBAR_PLACEHOLDER
+
+## Electrical characteristics
+
+Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, inputs drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). RUN_PLACEHOLDER Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
+
+The Source column says what was simulated. "Extracted array" means the shifter array from its extracted layout (Magic, capacitance only) with bias_ref, vddl_detector and iso_clamp on their schematics, which are not drawn. signoff's own table labels such rows "schematic", because part of the netlist is. "Model" means the Verilog-A model, fitted at the same corner to block simulations of the extracted array and the schematic blocks.
+
+<!-- electrical table: generated by scripts/datasheet_table.py, do not edit -->
+<!-- end of electrical table -->
+
+## Typical curves
+
+PLOTS_PLACEHOLDER
+
+## Verilog-A model
+
+model/flusi_bank.va is an event-free behavioural model of the whole bank, compiled by OpenVAF (`make model`, into build/model/flusi_bank.osdi). In ngspice it is loaded with `pre_osdi` and instantiated as an N device with a `.model` card of type flusi_bank.
+
+- Each bit is three equal lags of its input level followed by a smooth threshold and an output source of 500 Ohm that charges the load from VDDH. The median of the three lags is the bit's delay, a function of VDDL and temperature: delay = fixed + scale x VDDL / F^2, with F = ln(1 + exp((VDDL - threshold) / (2 n Ut))), the current of a device driven by VDDL from subthreshold to strong inversion. Rising and falling edges have their own constants.
+- Each input edge draws from VDDH and VDDL the charge per edge that was fitted, linear in VDDL, at the rate at which the first lag moves.
+- The detector compares VDDL with its trip scaled by VREF. The trip moves from the rising to the falling value as the decision state rises, which gives the hysteresis. Decision times, the VREF gate, the bias start-up and the clamp delay are lags with fitted time constants.
+- The clamp forces every output low while VDDL_OK is low or STBY is high.
+
+The model bench (`signoff sim signoff/flusi.toml model`, scripts/model_bench.py) fits the model at each corner. It simulates the extracted array at VDDL 0.45, 0.6, 0.8 and 1.0 V at the corner's temperature and at a second one (85 C, or 0 C at ff_hot), at the corner's VDDH and once at a second VDDH, with all eight bits toggling at 10 MHz, and the bias, detector and clamp together in one run. It then fits the parameters, simulates the model with the same drivers and loads, and compares it with the transistors at VDDL 0.5 V, which is not a fitted point.
+
+MODEL_PLACEHOLDER
+
+## Changes from the 0.18 um circuit
+
+The shifter is the capacitor-coupled level shifter of the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2, Fig. 2.2), built there in a 0.18 um, 1.8 V process with a MOS capacitor of 880 fF. Flusi moves it to sg13_lv devices at 1.2 V and a 13.5 fF cap_cmim, and changes it where the new process, the wider supply range or the bank around it asked for it.
+
+| Change | Why |
+|---|---|
+| NMOS standby switch in series with MN2, gated by CP | In the original, leakage through MP1 lifts CM to VDDL while the input sits low, turns MN2 on against MP2 and sets a lowest operating frequency (section 2.4 of the thesis). The switch is open exactly while CP is at ground and gets a full VDDH gate drive when it must conduct. |
+| MN3's source on B instead of VSS | B sits at VDDL while the input is low, so MN3 is held at Vgs = -VDDL and the mirror draws no leakage in standby. B falls with a rising input, which is when the mirror must run. |
+| Keeper from VDDH to CP, switched by D | After a rising input CP floats at VDDH with the mirror off, and MN1 leaks it down. The keeper holds it for the 1 ms hold row. It is a small switch in series with two 0.15/10 um devices, so that MN1 still wins on a falling input. |
+| PRE_N devices | While VDDL is absent, a PRE_N switch opens the pull-down, a PMOS holds D high, and a PRE_N switch cuts the mirror. On wake each bit starts from the output-low state and evaluates its static input once. |
+| Plate short | An NMOS between CP and CM shorts the plates while VDDL is absent, so C cannot carry charge through a collapse. Without it a collapse at VDDL 1.0 V with the input high and a quick re-wake with the input low put 1.9 V across MP1. |
+| Mirror cut | The PRE_N switch in series with MN3 and MN4 stops the mirror from driving current into the shorted plates while the bank is clamped with VDDL present (99.5 uA without it at ff, 85 C). |
+| NOR output driver | The output stage takes ISO as a second input, so the clamp forces OUT low whatever the core does. |
+| Detector and clamp around the bank | A bank between power domains must isolate while its source domain is off and know when it is back. The detector compares a division of VDDL with VREF, with hysteresis set by a ratio, and iso_clamp makes ISO and PRE_N from its decision and STBY. |
+| Sizes | The kit's lv NMOS has its lowest threshold near L = 0.5 um, so the devices that must conduct with a VDDL gate at ss and 0 C (INV_L1's NMOS, MN1, MN3) are long, and those that must block at ff and 85 C are short or stacked. MP1 is the smallest device, because only the mirror lifts CP. |
+
+## Area
+
+AREA_PLACEHOLDER
+
+## Not met or not built
+
+PENDING_PLACEHOLDER
