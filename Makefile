@@ -14,7 +14,7 @@ CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach corner,$(HOT),hold:$(corner) clamped:$(corner)) \
 	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner)))
 
-.PHONY: typical check test signoff pending sweeps patterns crossings layout lvs layout-png
+.PHONY: typical check test signoff pending sweeps patterns area crossings layout lvs layout-png
 
 typical:
 	$(SIGNOFF) sim signoff/flusi.toml system --corner tt
@@ -37,6 +37,10 @@ sweeps:
 
 patterns:
 	$(PYTHON) scripts/make_patterns.py
+
+# prints the table; the script writes it to a file only with --output
+area:
+	$(PYTHON) scripts/cell_area.py
 
 # one bench at one corner a call; a failed run is logged and the next one starts
 crossings: layout

@@ -123,6 +123,7 @@ The project needs:
 | `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, outside CI, logged to build/crossings.log |
 | `make sweeps` | drain current against channel length at the slow and fast corners |
 | `make patterns` | writes the pseudo-random stimuli into tests/cases/ again |
+| `make area` | prints the device area and area estimate of every cell (doc/design_notes.md, Cell area) |
 
 signoff/pending lists everything that is not met or not built yet.
 
