@@ -204,6 +204,60 @@ The slice's wiring capacitance after extraction, summed over every coupling of t
 
 The CM to CP part adds to C rather than loading either plate.
 
+## Cell area
+
+Only the shifter array is drawn. For the other cells we estimate the area from the schematic (`make area`, scripts/cell_area.py). Each device gets the outline that the kit's PCell draws for it, and the sum is multiplied by one spacing factor. An nmos_stack counts as its eight devices, and the estimated wire loads count as nothing.
+
+| Device | Outline (um) | Layout rules |
+|---|---|---|
+| sg13_lv_nmos, sg13_lv_pmos | (W + 0.36) x (L + 0.68), or (W + 0.36) x (L + 0.74) below W = 0.3 um | gate end cap 0.18 (Gat.c), contact 0.16 (Cnt.a) with 0.07 of Activ around it (Cnt.c) and 0.11 to the gate (Cnt.f), 0.14 in a narrow device (Cnt.c plus Gat.d) |
+| cap_cmim | (W + 1.2) x (L + 1.2) | Metal5 plate 0.6 around the MIM (MIM.c) |
+| rppd, rhigh | W x (L + 0.86) | a contact head of 0.43 at each end: salicide block 0.2 to the contact (Sal.e), contact 0.16, poly 0.07 around it (Cnt.d) |
+
+The outline is Activ and gate poly for the MOS, the bottom plate for the capacitor and the poly for the resistors. The well, implants and salicide block are shared between devices in a layout, so they go into the allowance. For every device size in the cells the rule gives exactly the outline of the PCell, which we checked by generating each size from the kit's SG13_dev library in $PYTHON_EXE (a scratch script, not kept). A 0.3/0.13 um nmos comes out at 0.81 x 0.66 um and a 3 x 3 um cmim at 4.2 x 4.2 um.
+
+The spacing factor is the one that the drawn array achieved, 1272.4 um2 drawn (`signoff run signoff/shifter_array.toml`) against 363.1 um2 of outlines by the same rule, that is 3.50. It covers wells, taps, rails, routing and the gap between the VDDL and VDDH wells, and it includes the two end columns with their dummy capacitors (about 185 um2). Without them the array would stand at 2.99. The coupling capacitors lie above the NMOS rows but are counted in full, so the factor is on the safe side for cells with large capacitors.
+
+| Cell | Devices | Device area (um2) | Estimate (um2) |
+|---|---|---|---|
+| bias_ref | 32 | 8655.5 | 30332 |
+| vddl_detector | 119 | 3242.8 | 11364 |
+| iso_clamp | 14 | 11.9 | 42 |
+| shifter_slice | 25 | 45.4 | 159 |
+| shifter_array | 200 | 363.1 | 1272 |
+
+The resistor strings dominate both analog cells. The nine 0.5 x 1750 um rppd bars of bias_ref take 7879 um2 of its 8656 um2, and the thirty-six 0.5 x 131 um rhigh bars of the divider 2373 of 3243 um2. Neither string would be drawn as straight bars. It would be folded into parallel bars joined at alternate ends, at a pitch of the bar width plus a 0.18 um poly space under one salicide block. The rppd PCell with four 100 um bars (b = 3, ps = 0.18 um) is 2.94 x 101.7 um, about 0.75 um2 per um of bar, and rhigh comes out the same. The array's factor therefore overstates a folded string by more than two times. Folded, the bias resistor needs about 11,800 um2 and the divider about 3,500 um2, which brings bias_ref to about 14,500 um2 and vddl_detector to about 6,600 um2 with the factor kept on their other devices. The table keeps the one factor.
+
+## D stage crowbar
+
+In each slice MP2 (gate CP) drives D from VDDH against the pull-down of XMNS (gate CP), XMNP (gate PRE_N) and XMN2 (gate CM). While CP lies between about one threshold above VSS and one below VDDH, both sides conduct. benches/crowbar.sp measures this on bit 0. It is the energy bench with the channel currents of bit 0 saved, so the conditions are the same (10 MHz, all eight bits toggling, 20 cycles counted). The crowbar charge of an edge is the integral of the smaller of the MP2 and XMNS currents over the half-cycle after the input edge. The deck is not listed in signoff/flusi.toml. We ran it from a copy of that configuration with the deck added as a bench named crowbar, with `--schematic` because the device currents need the schematic's device names.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| VDDL, VDDH (V) | 0.5, 1.2 | 0.5, 1.08 |
+| crowbar charge, rising input (fC) | 0.339 | 0.050 |
+| crowbar charge, falling input (fC) | 0.227 | 0.085 |
+| part that also passes XMN2, per cycle (fC) | 0.287 | 0.002 |
+| crowbar energy per cycle, VDDH x Q (fJ) | 0.679 | 0.146 |
+| energy per bit per cycle, same run (fJ) | 87.30 | 68.72 |
+| crowbar share of the energy | 0.78% | 0.21% |
+| highest CP in the first counted high half-cycle (V) | 1.064 | 1.025 |
+| CP within 0.1 V of VDDH, from IN at VDDL/2 (ns) | not within the 50 ns half-cycle | 7.2 |
+
+The tt column comes from `signoff sim CONFIG crowbar --corner tt --schematic` and the ss_cold column from `signoff sim CONFIG crowbar --corner ss_cold --schematic --at vdd=1.08 --at vddl=0.5`, both on the schematic, with CONFIG the copy of signoff/flusi.toml. The energy bench itself gave 87.30 fJ on the same schematic (`signoff sim CONFIG energy --corner tt --schematic`). The 94.3 fJ of the earlier schematic runs included the estimated wire loads that the slice lost when it was drawn, and the extracted array gives 102.0 fJ. The crowbar stays under 1% of either.
+
+At tt the rising edge's overlap peaks at 0.43 uA, 1.8 ns after IN crosses VDDL/2, and stays above a tenth of that from 1.7 to 2.4 ns. About 0.13 fC of its 0.34 fC flows more than 10 ns after IN, while the keeper lifts CP slowly and MP2 is not yet fully off. The falling edge's overlap peaks at 0.91 uA at 1.8 ns, but by then CM has taken XMN2's gate below VSS. Only 0.015 fC of it reaches VSS during the edge, and the rest charges the inner nodes of the stack, which discharge at the next rising edge. Counted at XMN2, the crowbar is 0.287 fC per cycle, that is 0.34 fJ or 0.39% of the energy.
+
+At ss_cold the crowbar is about a quarter of the tt figure. The thresholds are higher and VDDH lower, so the window in which both sides conduct is narrow. CP did not stall on the way up. It passed VDDH - 0.1 V 7.2 ns after IN and reached 1.025 V. A voltage-only copy of the deck on the extracted array at the same supplies gave 9.63 ns and 1.060 V (`signoff sim CONFIG cp_volts --corner ss_cold --at vdd=1.08 --at vddl=0.5`, extracted array, scratch deck not kept). Neither run showed CP stalling near 0.68 V at these supplies.
+
+### CP on each edge
+
+The figures below are from the waveforms of bit 0 that the two schematic runs above wrote, read by a scratch script. To split the rise of CP between the capacitor and the mirror we took C from the capacitor's own current (14.0 fF at tt, 15.3 fF at ss_cold) and the rest of CP's load from the charge balance, about 5 fF while the mirror runs.
+
+On a rising input the capacitor does most of the lift and the mirror finishes it. INV_L1 pulls B low, and MP1 takes CM from -0.26 V to 0.50 V, 90% of the way 2.2 ns after IN crosses VDDL/2 (tt). The mirror starts at the same time through MN3 and peaks at 5.6 uA at 2.2 ns. When D crosses VDDH/2 at 2.5 ns, CP stands at 0.89 V, of which about 0.58 V came through C and 0.31 V from MP4. D low turns MN4 off, and the mirror has stopped by 4.9 ns with CP at 0.92 V, after 8.0 fC (about 0.38 V) from MP4 in all. Only the keeper lifts CP after that, to 1.065 V by the end of the half-cycle, so at 10 MHz CP stays about 0.14 V below VDDH at tt. At ss_cold CM starts from -0.37 V and is 90% of the way up 6.1 ns after IN, and when D crosses VDDH/2 at 6.9 ns CP stands at 0.97 V, about 0.65 V from C and 0.30 V from MP4.
+
+On a falling input MN1 alone pulls CP down. B rises to VDDL and MN1 takes CP from 1.065 V to below 0.1 V in 2.1 ns after IN crosses VDDL/2 (tt), removing 7.5 fC, while D crosses VDDH/2 at 2.1 ns. C carries CM down with CP, to -0.41 V at 2.8 ns, and the plate short bleeds it back to -0.26 V by the next rising input. MP4 still delivers 0.25 fC into CP during the fall at tt and 2.4 fC at ss_cold, where CP takes 8.0 ns to fall below 0.1 V and CM reaches -0.42 V.
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
