@@ -14,9 +14,10 @@
        / pow(ln(1.0 + exp(max((vddl - threshold_a - share_b * (threshold_b - threshold_a)) \
                               / (2.0 * (factor_a + share_b * (factor_b - factor_a)) * $vt), -40.0))), 2))
 
-// straight line in VDDL between the constants at temp_a and temp_b
-`define LINE(at_a, slope_a, at_b, slope_b) \
-    ((at_a + slope_a * (vddl - 0.45)) + share_b * ((at_b + slope_b * (vddl - 0.45)) - (at_a + slope_a * (vddl - 0.45))))
+// parabola in VDDL between the constants at temp_a and temp_b
+`define PARABOLA(at, slope, curve) (at + (slope + curve * (vddl - 0.45)) * (vddl - 0.45))
+`define CHARGE(at_a, slope_a, curve_a, at_b, slope_b, curve_b) \
+    (`PARABOLA(at_a, slope_a, curve_a) + share_b * (`PARABOLA(at_b, slope_b, curve_b) - `PARABOLA(at_a, slope_a, curve_a)))
 
 // Three equal lags give each bit a delay with a sharp median and little tail.
 // STAGES_MEDIAN is the median of the Erlang(3) step response in units of one stage.
@@ -87,24 +88,32 @@ parameter real delay_vddh_coeff = 0.0;
 parameter real delay_limit = 1u from (0:inf);
 
 // CHARGE PER EDGE
-// charge(VDDL) = at_045 + per_volt * (VDDL - 0.45) at temp_a and temp_b, VDDH charges
+// charge = at + slope * (VDDL - 0.45) + curve * (VDDL - 0.45)^2 at temp_a and temp_b, VDDH charges
 // times (1 + charge_vddh_coeff * (VDDH - vddh_fit)); the output load is charged by OUT itself.
 parameter real rise_vddh_a = 0.0;
 parameter real rise_vddh_slope_a = 0.0;
+parameter real rise_vddh_curve_a = 0.0;
 parameter real rise_vddh_b = 0.0;
 parameter real rise_vddh_slope_b = 0.0;
-parameter real fall_vddh_a = 0.0;
-parameter real fall_vddh_slope_a = 0.0;
-parameter real fall_vddh_b = 0.0;
-parameter real fall_vddh_slope_b = 0.0;
+parameter real rise_vddh_curve_b = 0.0;
 parameter real rise_vddl_a = 0.0;
 parameter real rise_vddl_slope_a = 0.0;
+parameter real rise_vddl_curve_a = 0.0;
 parameter real rise_vddl_b = 0.0;
 parameter real rise_vddl_slope_b = 0.0;
+parameter real rise_vddl_curve_b = 0.0;
+parameter real fall_vddh_a = 0.0;
+parameter real fall_vddh_slope_a = 0.0;
+parameter real fall_vddh_curve_a = 0.0;
+parameter real fall_vddh_b = 0.0;
+parameter real fall_vddh_slope_b = 0.0;
+parameter real fall_vddh_curve_b = 0.0;
 parameter real fall_vddl_a = 0.0;
 parameter real fall_vddl_slope_a = 0.0;
+parameter real fall_vddl_curve_a = 0.0;
 parameter real fall_vddl_b = 0.0;
 parameter real fall_vddl_slope_b = 0.0;
+parameter real fall_vddl_curve_b = 0.0;
 parameter real charge_vddh_coeff = 0.0;
 
 // DETECTOR AND BIAS
@@ -159,10 +168,14 @@ analog begin
 
     // charge per edge
     charge_scale = 1.0 + charge_vddh_coeff * (vddh - vddh_fit);
-    rise_charge_vddh = charge_scale * `LINE(rise_vddh_a, rise_vddh_slope_a, rise_vddh_b, rise_vddh_slope_b);
-    fall_charge_vddh = charge_scale * `LINE(fall_vddh_a, fall_vddh_slope_a, fall_vddh_b, fall_vddh_slope_b);
-    rise_charge_vddl = `LINE(rise_vddl_a, rise_vddl_slope_a, rise_vddl_b, rise_vddl_slope_b);
-    fall_charge_vddl = `LINE(fall_vddl_a, fall_vddl_slope_a, fall_vddl_b, fall_vddl_slope_b);
+    rise_charge_vddh = charge_scale * `CHARGE(rise_vddh_a, rise_vddh_slope_a, rise_vddh_curve_a,
+                                              rise_vddh_b, rise_vddh_slope_b, rise_vddh_curve_b);
+    fall_charge_vddh = charge_scale * `CHARGE(fall_vddh_a, fall_vddh_slope_a, fall_vddh_curve_a,
+                                              fall_vddh_b, fall_vddh_slope_b, fall_vddh_curve_b);
+    rise_charge_vddl = `CHARGE(rise_vddl_a, rise_vddl_slope_a, rise_vddl_curve_a,
+                               rise_vddl_b, rise_vddl_slope_b, rise_vddl_curve_b);
+    fall_charge_vddl = `CHARGE(fall_vddl_a, fall_vddl_slope_a, fall_vddl_curve_a,
+                               fall_vddl_b, fall_vddl_slope_b, fall_vddl_curve_b);
 
     // BIAS AND VREF
     vddh_on = `STEP((vddh - bias_vddh) / 0.02);

@@ -262,11 +262,14 @@ def fit_charges(parameters, env, chosen, transistor, load):
         names = [f"fit_{label}_{vddl:g}" for vddl in FIT_VDDL]
         for supply in ("vddh", "vddl"):
             for edge in ("rise", "fall"):
-                at_reference, per_volt = fit.fit_line(FIT_VDDL, [internal[name][f"{supply}_{edge}"] for name in names])
+                at_reference, slope, curvature = fit.fit_quadratic(
+                    FIT_VDDL, [internal[name][f"{supply}_{edge}"] for name in names])
                 parameters[f"{edge}_{supply}_{label}"] = at_reference
-                parameters[f"{edge}_{supply}_slope_{label}"] = per_volt
+                parameters[f"{edge}_{supply}_slope_{label}"] = slope
+                parameters[f"{edge}_{supply}_curve_{label}"] = curvature
     offset = VDDH_POINT_VDDL - fit.REFERENCE_VDDL
-    fitted = sum(parameters[f"{edge}_vddh_a"] + parameters[f"{edge}_vddh_slope_a"] * offset for edge in ("rise", "fall"))
+    fitted = sum(parameters[f"{edge}_vddh_a"] + parameters[f"{edge}_vddh_slope_a"] * offset
+                 + parameters[f"{edge}_vddh_curve_a"] * offset ** 2 for edge in ("rise", "fall"))
     measured = internal["vddh"]["vddh_rise"] + internal["vddh"]["vddh_fall"]
     parameters["charge_vddh_coeff"] = fit.vddh_coefficient(fitted, measured, env["vddh"], chosen["vddh"]["vddh"])
     return internal

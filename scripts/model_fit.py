@@ -4,7 +4,7 @@ import numpy as np
 
 from waves import WaveError, crossings, first_crossing, integral
 
-REFERENCE_VDDL = 0.45           # V, where the fitted lines take their constants
+REFERENCE_VDDL = 0.45           # V, where the fitted charges take their constants
 THRESHOLDS = np.arange(0.05, 0.8001, 0.005)     # V, candidates for the delay curve
 FACTORS = np.arange(1.0, 2.0001, 0.02)          # subthreshold slope factors
 BOLTZMANN = 1.380649e-23
@@ -105,11 +105,11 @@ def fit_delay(vddl, delays, temp):
     return best[1:]
 
 
-def fit_line(vddl, values):
-    """Value at REFERENCE_VDDL and slope per volt, least squares."""
-    vddl, values = _points(vddl, values, least=2)
-    slope, intercept = np.polyfit(vddl - REFERENCE_VDDL, values, 1)
-    return float(intercept), float(slope)
+def fit_quadratic(vddl, values):
+    """Value at REFERENCE_VDDL, slope per volt and curvature per volt squared, least squares."""
+    vddl, values = _points(vddl, values, least=3)
+    curvature, slope, intercept = np.polyfit(vddl - REFERENCE_VDDL, values, 2)
+    return float(intercept), float(slope), float(curvature)
 
 
 def vddh_coefficient(value_fit, value_other, vddh_fit, vddh_other):

@@ -105,12 +105,12 @@ def test_fit_delay_rejects_bad_points(vddl, delays):
         fit.fit_delay(vddl, delays, 27.0)
 
 
-def test_fit_line_known_answer_and_order():
-    values = [5e-15 + 2e-15 * (v - 0.45) for v in VDDL]
-    assert fit.fit_line(VDDL, values) == pytest.approx((5e-15, 2e-15))
-    assert fit.fit_line(VDDL[::-1], values[::-1]) == pytest.approx((5e-15, 2e-15))
+def test_fit_quadratic_known_answer_and_order():
+    values = [5e-15 + 2e-15 * (v - 0.45) - 3e-15 * (v - 0.45) ** 2 for v in VDDL]
+    assert fit.fit_quadratic(VDDL, values) == pytest.approx((5e-15, 2e-15, -3e-15))
+    assert fit.fit_quadratic(VDDL[::-1], values[::-1]) == pytest.approx((5e-15, 2e-15, -3e-15))
     with pytest.raises(fit.FitError):
-        fit.fit_line([0.5], [1e-15])
+        fit.fit_quadratic([0.5, 0.6], [1e-15, 2e-15])
 
 
 def test_vddh_coefficient():

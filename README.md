@@ -1,6 +1,10 @@
 # Flusi
 
-Flusi is an eight-bit up-level-shifter bank with domain isolation for IHP SG13G2. It carries signals from a power-gated near-threshold core (VDDL, 0.45 to 1.0 V) into a 1.2 V always-on domain (VDDH, 1.08 to 1.32 V), from 0 to 85 C. Each bit is a capacitor-coupled level shifter after the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2), moved to sg13_lv MOS and cap_cmim, with an NMOS standby switch that removes the original's lowest operating frequency. A shared detector watches VDDL, and a shared clamp holds every output low while VDDL is absent or standby is asserted. Everything is transistors on the kit's devices, and the eight slices are drawn as a matched array whose extracted layout is what sign-off simulates.
+Flusi is an eight-bit up-level-shifter bank with domain isolation for IHP SG13G2. It carries signals from a power-gated near-threshold core (VDDL, 0.45 to 1.0 V) into a 1.2 V always-on domain (VDDH, 1.08 to 1.32 V), from 0 to 85 C. Each bit is a capacitor-coupled level shifter after the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2), moved to sg13_lv MOS and cap_cmim, with an NMOS standby switch that removes the original's lowest operating frequency. A shared detector watches VDDL, and a shared clamp holds every output low while VDDL is absent or standby is asserted. Everything is transistors on the kit's devices, and the eight slices are drawn as a matched array whose extracted layout is what sign-off simulates. An event-free Verilog-A model of the bank, fitted at each corner to block simulations, gives each bit's delay and energy and the detector and clamp behaviour for sequences too long for transistors.
+
+Flusi has no clocked logic. The clamp is a static transistor-level gate inside the bank, so there is no logic testbench, reset test, OpenROAD flow or logic fault.
+
+doc/datasheet.md is the datasheet: pins, operating conditions, electrical characteristics over the corners, curves, the model, the changes from the original circuit, area, and what is not met.
 
 ```
              VDDL domain                 |                VDDH domain
@@ -108,7 +112,8 @@ The project needs:
 
 - `signoff`, the sign-off command installed on the machine. It runs the benches at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT.
-- Python 3 with numpy, and pytest for the tests.
+- OpenVAF, which compiles the Verilog-A model (`make model`).
+- Python 3 with numpy, and pytest for the tests. The datasheet plots also need matplotlib, which CI does not install because it does not make them.
 - A Python with the klayout module ($PYTHON_EXE, else python3) for the layout script, its picture and the kit's KLayout LVS. signoff brings KLayout's DRC, Magic and netgen itself.
 
 ## Use
@@ -121,6 +126,10 @@ The project needs:
 | `make lvs` | the kit's own KLayout LVS on the drawn array, in build/lvs/ |
 | `make layout-png` | doc/shifter_array.png from the GDS |
 | `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, outside CI, logged to build/crossings.log |
+| `make model` | compiles model/flusi_bank.va into build/model/flusi_bank.osdi; `make check` does this first |
+| `make long` | fits the model at tt and runs it through a 10 s standby, a VDDL parked at the detector's trips and a VDDH power-up with VDDL absent for 1 s; the figures go into doc/design_notes.md |
+| `make area` | prints the area estimate of every cell |
+| `make datasheet` | the datasheet's plots in doc/ from the sign-off run in build/signoff/flusi and the model |
 | `make sweeps` | drain current against channel length at the slow and fast corners |
 | `make patterns` | writes the pseudo-random stimuli into tests/cases/ again |
 | `make area` | prints the device area and area estimate of every cell (doc/design_notes.md, Cell area) |
@@ -138,4 +147,4 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | half_capacitor | bit 5's coupling capacitor drawn at 3 x 1.5 um | LVS of signoff/shifter_array.toml (area 4.5 against 9 um2) |
 | standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (26.8 uA against 300 nA in a scratch run of the faulty copy) |
 
-fault_mirror_reversed waits for the Verilog-A model and is listed in signoff/pending.
+| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: the model bench finds outputs that do not follow their inputs at 10 MHz, so it cannot fit the model |

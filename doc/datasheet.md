@@ -64,13 +64,13 @@ STBY may be asserted and released at any time while VDDH is up. The bank needs n
 
 ### Which path moves CP
 
-CP is the top plate of the coupling capacitor and the gate of MP2 and of the standby switch. CM is the bottom plate and the gate of MN2.
+CP is the top plate of the coupling capacitor and the gate of MP2 and of the standby switch. CM is the bottom plate and the gate of MN2. The figures below are for bit 0 at 10 MHz, VDDL 0.5 V, on the schematic (design notes, "CP on each edge").
 
-On a rising input, B falls. MN3, whose source returns to B, and MN4 (gate D, still high) turn the mirror MP3/MP4 on, and MP4 lifts CP. MP1 (0.15/0.18 um) only holds CM near VDDL and gives CM almost no step of its own, so C does not carry CP up by coupling. CP rises on the mirror current alone. Once CP is about halfway, the pull-down stack (standby switch, PRE_N switch and MN2) wins against MP2, D falls, MN4 cuts the mirror, and the keeper, which D now switches on, carries CP the rest of the way to VDDH. Between those two points MP2 and the pull-down conduct together, which is the crowbar current of the D stage.
+On a rising input the capacitor does most of the lift and the mirror finishes it. B falls, and MP1 takes CM from about -0.26 V up to VDDL, 90% of the way 2.2 ns after IN crosses VDDL/2 at tt. C carries CP up with CM. At the same time MN3, whose source returns to B, and MN4 (gate D, still high) turn the mirror MP3/MP4 on, and MP4 adds its current. When D crosses VDDH/2, CP stands at 0.89 V at tt (about 0.58 V through C and 0.31 V from MP4) and at 0.97 V at ss_cold with VDDH 1.08 V (0.65 V and 0.30 V). D low turns MN4 off and the mirror stops. From then on only the keeper, switched on by D, lifts CP, and at 10 MHz CP ends the half-cycle about 0.14 V below VDDH at tt.
 
-On a falling input, B rises and MN1 pulls CP to ground. C is bootstrapped, so CM is carried below ground, MN2 turns off hard and MP2 raises D with its full gate drive. MN1 discharges only the parasitics of CP and the keeper's current, because C moves as a whole.
+On a falling input MN1 alone pulls CP down. B rises and MN1 takes CP below 0.1 V in 2.1 ns at tt (8.0 ns at ss_cold). C is bootstrapped, so CM is carried below ground (to about -0.41 V), MN2 turns off hard, and MP2 raises D with its full gate drive. The plate short bleeds CM back towards -0.26 V before the next rising input.
 
-CRWBAR_PLACEHOLDER
+MP2 and the pull-down conduct together while CP passes through the middle of its range. This crowbar charge is 0.57 fC per cycle at tt, 0.68 fJ or 0.78% of the energy per bit per cycle on the schematic, and about a quarter of that at ss_cold (design notes, "D stage crowbar").
 
 ## Electrical characteristics
 
@@ -116,7 +116,17 @@ The shifter is the capacitor-coupled level shifter of the thesis "Wireless Power
 
 ## Area
 
-AREA_PLACEHOLDER
+Only the shifter array is drawn. Its area comes from the layout, the others are estimates from the schematics (`make area`, scripts/cell_area.py). An estimate is the sum of the outlines that the kit's PCells draw for each device, times the spacing factor that the drawn array achieved (3.50 on its own device outlines, end columns included).
+
+| Cell | Devices | Device outlines (um2) | Area (um2) | Source |
+|---|---|---|---|---|
+| shifter_array | 200 | 363.1 | 1272.4 | drawn, `signoff run signoff/shifter_array.toml` |
+| bias_ref | 32 | 8655.5 | 30332 | estimate |
+| vddl_detector | 119 | 3242.8 | 11364 | estimate |
+| iso_clamp | 14 | 11.9 | 42 | estimate |
+| bank | 365 | 12273 | 43010 | sum |
+
+The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of bias_ref (7879 um2 of outline) and the thirty-six 0.5 x 131 um rhigh bars of the divider (2373 um2). Drawn as folded strings they need about 0.75 um2 per um of bar rather than the array's factor, which brings bias_ref to about 14,500 um2 and vddl_detector to about 6,600 um2, and the bank to about 22,400 um2.
 
 ## Not met or not built
 

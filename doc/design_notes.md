@@ -258,6 +258,22 @@ On a rising input the capacitor does most of the lift and the mirror finishes it
 
 On a falling input MN1 alone pulls CP down. B rises to VDDL and MN1 takes CP from 1.065 V to below 0.1 V in 2.1 ns after IN crosses VDDL/2 (tt), removing 7.5 fC, while D crosses VDDH/2 at 2.1 ns. C carries CM down with CP, to -0.41 V at 2.8 ns, and the plate short bleeds it back to -0.26 V by the next rising input. MP4 still delivers 0.25 fC into CP during the fall at tt and 2.4 fC at ss_cold, where CP takes 8.0 ns to fall below 0.1 V and CM reaches -0.42 V.
 
+## Verilog-A model
+
+The model bench (scripts/model_bench.py, listed as bench model in signoff/flusi.toml) fits model/flusi_bank.va at each corner from block runs of the same corner. All eight inputs toggle together at 10 MHz, driven by sg13g2_inv_1 on VDDL and loaded by 20 fF and an sg13g2_buf_1, as in the energy bench. The first cycle restores the bootstrap charge that the operating point leaves out, and the next two are measured. The run takes 360 ns, 0.2 ns maximum step as in the delay bench.
+
+| Run | Netlist | Gives |
+|---|---|---|
+| VDDL 0.45, 0.6, 0.8, 1.0 V at the corner's VDDH and temperature | extracted array | delay curve and edge charges at temp_a |
+| the same at the second temperature (85 C, or 0 C at ff_hot) | extracted array | the same at temp_b |
+| VDDL 0.6 V at the second VDDH (1.08 V, or 1.32 V at ss_cold) | extracted array | VDDH coefficients of delay and charge |
+| VDDL 0.5 V at the corner's VDDH and temperature | extracted array | the comparison, not fitted |
+| VDDH ramp, late VREF, slow VDDL ramp down and up, collapse, wake, STBY pulse | schematic bias_ref, vddl_detector, iso_clamp | trips, decision times, VREF and bias delays, clamp delay, quiescent currents |
+
+The delay curve is fitted on the relative error by a grid over threshold and slope factor with a linear least-squares fit of the fixed part and the scale at each grid point. The edge charges are the array's charge per half period, plus the shared blocks' quiescent current, less what the model itself draws for the output load in a first model run with no edge charge. An output that does not cross before its input moves again counts as an unswitched edge, and the model is fitted only when there is none (row model_edges).
+
+FIT_TABLE_PLACEHOLDER
+
 ## Failures met
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic, in scratch runs of one block unless a bench is named.
@@ -284,6 +300,12 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - First cut of the VREF gate read VREF present at 0 V at ff, 85 C (scratch runs). Its mirror load of long single NMOS (l = 1 and 2 um) leaked more than the quarter-unit tail, so the VREF-side node stayed below 0.1 V. The sink is now a mirror of stacked short devices, and the VSS-side drain goes straight to VSS.
 - VREF gate delay of 5 to 10 us with a 4 x 4 um capacitor on vref_ok (scratch runs of an earlier sizing). On the 100 us VDDH ramp VREF arrives 11 us after VDDH reaches 90%, so we estimated power_on at about 21 us at ss, 0 C and did not run it. The capacitor is now 2 x 2 um.
 - Detector bench, 30 samples at ss_cold: sample 7 stopped with 'timestep too small' at the rising trip, trouble with node vref (`signoff sim signoff/flusi.toml detector --corner ss_cold --samples 30`). A 0.1% change of the 10 kOhm VREF resistor or 0.5% of XCR let the same sample run through, which points at the step control rather than the circuit. The detector bench now sets abstol=1e-13, a tenth of the default, for branch currents of a few nA, and all 30 samples run at each of tt, ss_cold and ff_hot.
+
+- Model delay 8% high at VDDL 0.5 V at tt (`signoff sim signoff/flusi.toml model --corner tt`, first cut). The first delay curve, fixed + scale x exp(-(VDDL - 0.45) / slope), could not follow the delay's steeper fall between 0.45 and 0.6 V, where the driving devices leave subthreshold, and it overshot the fall delay at 0.5 V by 10%. A curve in the interpolated drain current of a device driven by VDDL, VDDL / ln(1 + exp((VDDL - threshold) / (2 n Ut)))^2, brought the error to 0.26%.
+- Model delays 0.04 ns long at every point, and 0.7 uA of extra VDDH current at 10 MHz, in the first cut of the model. The output stage was two conductances switched in opposite directions, which added an RC delay and a crowbar current of its own. OUT is now a source behind 500 Ohm that charges the load from VDDH and discharges it into VSS, with no current between the rails.
+- Model bench at ss_cold, VDDL 0.45 V: 16 of 32 edges counted as missing (`signoff sim signoff/flusi.toml model --corner ss_cold`). The core's inverter takes 13 ns to move IN there and the falling output follows 34 ns later, after the fixed 50 ns window. An output edge now counts if it comes before the input's next edge, and the run goes on 45 ns after the last input edge.
+- Long runs on the model stopped with 'timestep too small' at t = 10 s with a 5 ms maximum step, and with 7 printed digits the times near 10 s could not resolve the nanosecond wake. A 1 ms maximum step (a ten-thousandth of the run) and `set numdgt=15` fixed both.
+- The mirror_reversed fault patch broke the layout rules twice (checked with `signoff extract` and `signoff run signoff/shifter_array.toml` on a patched copy). The narrow MP4's drain strip on CP fell under the Metal1 minimum area (M1.d), and MP4's gate pad no longer lined up with MP3's (Gat.b, M1.b). The patch draws the strip up to MP3's top and lowers the pad.
 
 Layout of the shifter array, checked with the kit's KLayout DRC deck (run_drc.py, no density) and `signoff extract`:
 
