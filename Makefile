@@ -14,7 +14,7 @@ CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach corner,$(HOT),hold:$(corner) clamped:$(corner)) \
 	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner)))
 
-.PHONY: typical check test signoff pending sweeps patterns crossings layout lvs layout-png model long
+.PHONY: typical check test signoff pending sweeps patterns crossings layout lvs layout-png model long datasheet
 
 typical:
 	$(SIGNOFF) sim signoff/flusi.toml system --corner tt
@@ -61,6 +61,10 @@ build/model/flusi_bank.osdi: model/flusi_bank.va
 long: model
 	$(SIGNOFF) sim signoff/flusi.toml model --corner tt --out build/long/fit
 	$(PYTHON) scripts/long_runs.py build/long/fit/spec/model/tt build/long
+
+# the datasheet's plots from the last sign-off run of signoff/flusi.toml; model runs go to build/datasheet/
+datasheet: model
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/flusi doc
 
 # LAYOUT
 layout: build/gds/shifter_array.gds
