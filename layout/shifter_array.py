@@ -1,5 +1,13 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary folder,
+# so two layout builds at once remove each other's files. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="flusi_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"),

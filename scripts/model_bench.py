@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import subprocess
 import sys
@@ -218,14 +219,18 @@ def run_all(jobs):
 def fit_parameters(env, other_temp, chosen, transistor, detector):
     parameters = dict(FIXED)
     parameters.update(temp_a=env["temp"], temp_b=other_temp, vddh_fit=env["vddh"])
-    for name in ("trip_rise", "trip_fall", "decide_rise", "decide_fall", "bias_delay", "clamp_delay",
-                 "quiescent_vddh", "quiescent_vddl"):
+    for name in ("trip_rise", "trip_fall", "quiescent_vddh", "quiescent_vddl"):
         parameters[name] = detector[name]
     parameters["quiescent_vddl_at"] = 0.5
-    # the model's VREF gate and decision run in series after VREF arrives
-    parameters["vref_delay"] = max(detector["vref_delay"] - detector["decide_rise"], 0.1 * detector["vref_delay"])
-    # each state crosses one half at ln 2 of its time constant
-    parameters["bias_delay"] = detector["bias_delay"] / 0.6931
+
+    # Each state crosses one half at ln 2 of its time constant. The model's VREF gate and its
+    # decision run in series once VREF arrives.
+    for name in ("decide_rise", "decide_fall", "bias_delay", "clamp_delay"):
+        parameters[name] = detector[name] / math.log(2)
+    gate = detector["vref_delay"] - detector["decide_rise"]
+    if gate <= 0:
+        raise fit.FitError("VDDL_OK follows VREF faster than it follows VDDL")
+    parameters["vref_delay"] = gate / math.log(2)
 
     for label, temp in (("a", env["temp"]), ("b", other_temp)):
         names = [f"fit_{label}_{vddl:g}" for vddl in FIT_VDDL]

@@ -48,3 +48,20 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(table.TableError):
         table.read_values(tmp_path / "none.csv")
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    import json
+    figures = {"transistor_delay_ns": 3.58, "model_check_delay_ns": 3.59, "delay_error_pct": 0.26,
+               "transistor_energy_fj": 102.1, "model_check_energy_fj": 102.2, "energy_error_pct": 0.05,
+               "fit_error_pct": 1.2, "delay_ns": 3.7, "energy_fj": 102.2}
+    for corner in table.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model_fit.json").write_text(json.dumps(
+            {"figures": figures, "points": {"check": {"vddh": 1.2, "temp": 27.0, "vddl": 0.5}}}))
+    text = table.model_table(tmp_path)
+    assert text.count("| 3.580 / 3.590 | 0.26% |") == 3
+    (tmp_path / "spec" / "model" / "ff_hot" / "model_fit.json").write_text("{}")
+    with pytest.raises(table.TableError):
+        table.model_table(tmp_path)
