@@ -224,12 +224,12 @@ def stdcells():
     return path
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, stop):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     long_runs.spice_init(folder)
-    return bench.simulate(folder, deck)
+    return bench.simulate(folder, deck, stop)
 
 
 def measure(waves, point):
@@ -246,14 +246,14 @@ def sweep_jobs(corner, folder, record, work):
     for vddl in SWEEP_VDDL:
         point = {"vddl": vddl, "vddh": vddh, "temp": temp}
         jobs[corner, vddl] = lambda point=point: measure(
-            simulate(work / corner / f"vddl_{point['vddl']:g}", bench.model_deck(env, point, record["parameters"])),
-            point)
+            simulate(work / corner / f"vddl_{point['vddl']:g}", bench.model_deck(env, point, record["parameters"]),
+                     bench.STOP), point)
     return jobs
 
 
 def standby_job(folder, work):
     deck = long_runs.deck(folder.resolve(), "Flusi model, standby and wake", STANDBY_SOURCES, STANDBY_STOP)
-    return lambda: simulate(work / "standby_wake", deck)
+    return lambda: simulate(work / "standby_wake", deck, float(STANDBY_STOP))
 
 
 # PLOTS

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model_bench import failures
 from waves import WaveError, Waves, band, crossings, settled_from
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,9 +165,13 @@ def run(fit_folder, out_folder, name):
     (folder / "run.sp").write_text(deck(fit_folder, f"Flusi model, {title}", sources, stop))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise WaveError(f"ngspice failed in {folder}")
-    return title, FIGURES[name](Waves.read(folder / "waves.txt"))
+    found = failures((folder / "run.log").read_text(errors="replace"))
+    if result.returncode != 0 or found:
+        raise WaveError(f"ngspice failed in {folder}: {'; '.join(found[:3]) or 'exit ' + str(result.returncode)}")
+    waves = Waves.read(folder / "waves.txt")
+    if waves.end < float(stop) * (1 - 1e-6):
+        raise WaveError(f"the run in {folder} stopped at {waves.end:.6g} s, before {stop} s")
+    return title, FIGURES[name](waves)
 
 
 def section(results, command):

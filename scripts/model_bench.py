@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,9 +26,10 @@ CURVE_KEYS = ("fixed", "scale", "threshold", "factor")
 # EDGES
 # Every input rises and falls together at 10 MHz. The first cycle restores the bootstrap charge
 # that the operating point leaves out, so only the two cycles after it are measured. The run goes
-# on 45 ns past the last edge for a late output; the charge windows are whole periods.
+# on 90 ns past the last edge for a late output; the charge windows are whole periods.
 EDGE_TIMES_NS = (20, 70, 120, 170, 220, 270)
 STOP_NS = 360
+STOP = STOP_NS * 1e-9
 RISE_WINDOWS = [(115e-9, 165e-9), (215e-9, 265e-9)]
 FALL_WINDOWS = [(165e-9, 215e-9), (265e-9, 315e-9)]
 CYCLE = 100e-9
@@ -48,6 +50,10 @@ DETECTOR_STOP = 364e-6
 # Design values that no block run sets: the VDDH at which bias_ref runs and the VREF level at
 # which the detector's VREF gate opens (45 to 125 mV over the corners).
 FIXED = {"bias_vddh": 0.8, "vref_present": 0.085, "vref_nominal": 0.2}
+
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error",
+                     re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -149,16 +155,23 @@ def detector_deck(env):
 
 # RUNS
 
-def simulate(folder, text):
+def failures(log_text):
+    """Lines of an ngspice log that say the run failed or stopped early."""
+    return [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
+
+
+def simulate(folder, text, stop):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in log_text.lower().replace("reltol", ""):
-        lines = [line for line in log_text.splitlines() if "rror" in line][:3]
-        raise BenchError(f"ngspice failed in {folder}: {'; '.join(lines) or 'exit ' + str(result.returncode)}")
-    return Waves.read(folder / "waves.txt")
+    found = failures((folder / "run.log").read_text(errors="replace"))
+    if result.returncode != 0 or found:
+        raise BenchError(f"ngspice failed in {folder}: {'; '.join(found[:3]) or 'exit ' + str(result.returncode)}")
+    waves = Waves.read(folder / "waves.txt")
+    if waves.end < stop * (1 - 1e-6):
+        raise BenchError(f"the run in {folder} stopped at {waves.end:.4g} s, before {stop:.4g} s")
+    return waves
 
 
 def unswitched(waves, point):
@@ -280,16 +293,23 @@ def fit_charges(parameters, env, chosen, transistor, load):
     return internal
 
 
+def array_job(folder, env, point):
+    return lambda: edge_figures(simulate(folder, array_deck(env, point), STOP), point)
+
+
+def model_job(folder, env, point, parameters):
+    return lambda: edge_figures(simulate(folder, model_deck(env, point, parameters), STOP), point)
+
+
 def main():
     env = environment()
     folder = env["folder"]
     chosen, other_temp = points(env)
 
     # transistors
-    jobs = {name: (lambda name=name, point=point: edge_figures(simulate(folder / name, array_deck(env, point)), point))
-            for name, point in chosen.items()}
-    jobs["detector"] = lambda: fit.detector_figures(simulate(folder / "detector", detector_deck(env)), env["vddh"],
-                                                    DETECTOR_PHASES)
+    jobs = {name: array_job(folder / name, env, point) for name, point in chosen.items()}
+    jobs["detector"] = lambda: fit.detector_figures(simulate(folder / "detector", detector_deck(env), DETECTOR_STOP),
+                                                    env["vddh"], DETECTOR_PHASES)
     transistor = run_all(jobs)
     detector = transistor.pop("detector")
 
@@ -306,20 +326,16 @@ def main():
 
     # model with no edge charge, for the load it charges itself
     loaded = {name: point for name, point in chosen.items() if name != "check"}
-    load = run_all({name: (lambda name=name, point=point: edge_figures(
-        simulate(folder / f"model_{name}", model_deck(env, point, parameters)), point)) for name, point in loaded.items()})
+    load = run_all({name: model_job(folder / f"model_{name}", env, point, parameters) for name, point in loaded.items()})
     fit_charges(parameters, env, chosen, transistor, load)
 
     # model against the transistors, and at the specification's conditions
     spec_delay = dict(SPEC_DELAY, temp=env["temp"])
     spec_energy = dict(SPEC_ENERGY, temp=env["temp"])
     final = run_all({
-        "check": lambda: edge_figures(simulate(folder / "model_check", model_deck(env, chosen["check"], parameters)),
-                                      chosen["check"]),
-        "spec_delay": lambda: edge_figures(simulate(folder / "model_spec_delay", model_deck(env, spec_delay, parameters)),
-                                           spec_delay),
-        "spec_energy": lambda: edge_figures(
-            simulate(folder / "model_spec_energy", model_deck(env, spec_energy, parameters)), spec_energy),
+        "check": model_job(folder / "model_check", env, chosen["check"], parameters),
+        "spec_delay": model_job(folder / "model_spec_delay", env, spec_delay, parameters),
+        "spec_energy": model_job(folder / "model_spec_energy", env, spec_energy, parameters),
     })
 
     check = chosen["check"]

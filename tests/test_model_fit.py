@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 from conftest import step
 
+import model_bench
 import model_fit as fit
 from waves import WaveError, Waves
 
@@ -186,3 +187,10 @@ def test_detector_missing_signal_fails():
     del waves.signals["iso"]
     with pytest.raises(WaveError):
         fit.detector_figures(waves, 1.2, PHASES)
+
+
+def test_ngspice_failures_found():
+    log = "Circuit: Flusi\nWarning: no error here\ndoAnalyses: TRAN:  Timestep too small; time = 1e-8\n" \
+          "tran simulation(s) aborted\nError: incomplete or empty netlist\n"
+    assert len(model_bench.failures(log)) == 3
+    assert model_bench.failures("Circuit: Flusi\nNote: Simulation executed from .control section\n") == []

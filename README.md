@@ -54,7 +54,7 @@ Rows that the project added after its design reviews (doc/design_review.rst):
 | vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 2.41% | ss_cold | schematic |
 | clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 103.2 nA | ff_hot | extracted array |
 
-In delay_keeper_mismatch two samples gave no figure. In one of them an output stayed high after its first falling input, because MN1 lost to the keeper. The other did not fall within the 79 ns left after its last edge. The row, model_delay and fault_mirror_reversed stand open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN. signoff/shifter_array.toml gives SIGNOFF PASS.
+In delay_keeper_mismatch two samples gave no figure. In one of them an output stayed high after its first falling input, because MN1 lost to the keeper. The other did not fall within the 79 ns left after its last edge. The row stands open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN. signoff/shifter_array.toml gives SIGNOFF PASS.
 
 The crossed corners outside CI (`make crossings`, doc/design_notes.md) meet every row but one check that is stricter than the specification: at ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 31.2 ns against 25 ns. It is listed in signoff/pending. At the delay row's own supplies that crossing gives 11.6 ns.
 

@@ -43,6 +43,8 @@ The top level is the subcircuit `flusi_bank` in cells/flusi_bank.spice. The Veri
 
 The characterisation drives each input from an sg13g2_inv_1 on VDDL and feeds VREF through 10 kOhm.
 
+One corner of these ranges is not covered: at slow silicon and 0 C with VDDL 0.45 V and VDDH 1.32 V a bit can fail to fall under mismatch (Not met or not built).
+
 The detector needs its reference in time, so the always-on domain must keep these sequencing rules:
 
 - VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V.
@@ -74,7 +76,7 @@ MP2 and the pull-down conduct together while CP passes through the middle of its
 
 ## Electrical characteristics
 
-Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, inputs drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). RUN_PLACEHOLDER Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
+Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, with the input drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). RUN_PLACEHOLDER Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
 
 The Source column says what was simulated. "Extracted array" means the shifter array from its extracted layout (Magic, capacitance only) with bias_ref, vddl_detector and iso_clamp on their schematics, which are not drawn. signoff's own table labels such rows "schematic", because part of the netlist is. "Model" means the Verilog-A model, fitted at the same corner to block simulations of the extracted array and the schematic blocks.
 
@@ -143,4 +145,15 @@ The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of
 
 ## Not met or not built
 
-PENDING_PLACEHOLDER
+Two items stand open in signoff/pending, the project's list of what is unmet.
+
+| Item | Condition | Best figure | Limit | Status |
+|---|---|---|---|---|
+| delay_keeper_mismatch | ss, 0 C, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples, extracted array | 31.7 to 39.5 ns in 8 samples; in one sample an output stayed high after its first falling input, and in another the last falling edge gave no output edge within 79 ns | 25 ns | unmet after three recorded attempts |
+| crossing_delay_ss_cold_bcs | ss, 0 C, res and cap bcs, VDDL 0.45 V, VDDH 1.08 V, nominal devices, extracted array | 31.2 ns | 25 ns, a check beyond the specification | missed outside CI (`make crossings`) |
+
+The first item is a functional failure inside the specification's ranges. At slow silicon and 0 C, with VDDL at its lowest and VDDH at its highest, MN1 pulls CP down against the keeper with a VDDL gate, and under mismatch it can lose, so a bit can stay high after its input falls. Users who need VDDL down to 0.45 V together with VDDH above 1.2 V at low temperature should not rely on the bank there until the keeper against MN1 is redesigned. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 14.1 ns.
+
+The second item is stricter than the specification, whose delay condition is VDDL 0.5 V, where the same crossing gives 11.6 ns. Every other crossing of `make crossings` met its rows.
+
+A matching down-shifter bank is later work and is not part of this macro.
