@@ -21,6 +21,10 @@ SOURCES = {
     "vref_late": "schematic",
     "model": "model",
 }
+FIGURE_SOURCES = {
+    "model.unswitched_edges": "extracted array",
+    "model.delay_error_pct": "model against extracted array",
+}
 ARRAY_SOURCE = "extracted array"
 LAYOUT_SOURCE = "extracted layout"
 
@@ -80,6 +84,8 @@ def limit(row):
 def source(row, layout):
     if layout:
         return LAYOUT_SOURCE
+    if row["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[row["figure"]]
     bench = row["figure"].split(".")[0]
     return SOURCES.get(bench, ARRAY_SOURCE)
 

@@ -17,7 +17,7 @@ doc/datasheet.md is the datasheet: pins, operating conditions, electrical charac
 
 ## Results
 
-The figures below come from the sign-off runs of 2026-12-22 (`signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml`, corners tt, ss_cold and ff_hot). The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
+The figures below come from the CI run of commit d2cefa5 on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot). The figures of rows other than the model's are the same as in the sign-off runs before the model was added. The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below come from the sign-off runs of 2026-12-22 (`signoff run signof
 | detector_fall | detector | rising minus falling trip | at least 1 mV | 32.2 mV | ss_cold | schematic |
 | detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.344 to 0.390 V | all three | schematic |
 | detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 30.4 mV | ss_cold | schematic |
-| model_delay | model | Verilog-A against transistors, VDDL 0.5 V | at most 15% | not built yet | | |
+| model_delay | model | Verilog-A against transistors, VDDL 0.5 V, the corner's VDDH | at most 15% | 3.76% | ss_cold | model against extracted array |
 
 The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
 
@@ -53,6 +53,9 @@ Rows that the project added after its design reviews (doc/design_review.rst):
 | vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.36% | ss_cold | schematic |
 | vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 2.41% | ss_cold | schematic |
 | clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 103.2 nA | ff_hot | extracted array |
+| model_edges | model | characterisation edges at 10 MHz, VDDL 0.45 to 1.0 V, two temperatures, that did not switch | 0 edges | 0 | all three | extracted array |
+| model_delay_spec | model | the model's own delay at VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 10.79 ns | ss_cold | model |
+| model_energy | model | the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V | at most 150 fJ | 102.0 fJ | tt | model |
 
 In delay_keeper_mismatch two samples gave no figure. In one of them an output stayed high after its first falling input, because MN1 lost to the keeper. The other did not fall within the 79 ns left after its last edge. The row stands open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN. signoff/shifter_array.toml gives SIGNOFF PASS.
 
@@ -136,7 +139,7 @@ The project needs:
 
 signoff/pending lists everything that is not met or not built yet.
 
-The whole of CI (`.ci/run`, which ends in `make check`) took 12 minutes 41 seconds on 8 cores (95 CPU-minutes) on 2026-12-22, in a fresh clone with an empty HOME, and gave the figures of the Results tables. The longest bench, pattern, takes 4 minutes 43 seconds at ss_cold on the extracted array (`signoff sim signoff/flusi.toml pattern --corner ss_cold`), within the sign-off's default 30-minute time-out and the 10 minutes that we allow a bench.
+The whole of CI (`.ci/run`, which ends in `make check`) took 17 minutes 54 seconds on 8 cores (117 CPU-minutes) on 2026-12-22 at commit d2cefa5, in a fresh clone with an empty HOME, and gave the figures of the Results tables. The longest bench, pattern, takes 4 minutes 43 seconds at ss_cold on the extracted array (`signoff sim signoff/flusi.toml pattern --corner ss_cold`), and the model bench about 3.5 minutes a corner with two ngspice runs at a time, within the sign-off's default 30-minute time-out and the 10 minutes that we allow a bench.
 
 ## Planted faults
 
@@ -145,6 +148,5 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Slip | Caught by |
 |---|---|---|
 | half_capacitor | bit 5's coupling capacitor drawn at 3 x 1.5 um | LVS of signoff/shifter_array.toml (area 4.5 against 9 um2) |
-| standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (26.8 uA against 300 nA in a scratch run of the faulty copy) |
-
-| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: the model bench finds outputs that do not follow their inputs at 10 MHz, so it cannot fit the model |
+| standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (26.9 uA against 300 nA at ff_hot in the CI run) |
+| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: in the CI run the model bench found 96 characterisation edges at ss_cold whose output did not follow, so it could not fit the model; tt failed too and ff_hot passed |
