@@ -180,8 +180,10 @@ analog begin
     // BIAS AND VREF
     vddh_on = `STEP((vddh - bias_vddh) / 0.02);
     I(bias) <+ state_cap * (ddt(V(bias)) + (V(bias) - vddh_on) / bias_delay);
+    // The VREF gate runs on VDDH and the bias, so its delay starts once the bias is up.
     I(vref_ok) <+ state_cap * (ddt(V(vref_ok))
-                  + (V(vref_ok) - `STEP((V(VREF, VSS) - vref_present) / trip_width)) / vref_delay);
+                  + (V(vref_ok) - `STEP((V(bias) - 0.5) / 0.02) * `STEP((V(VREF, VSS) - vref_present) / trip_width))
+                    / vref_delay);
 
     // DETECTOR
     // The trip follows the decision, which gives the hysteresis.

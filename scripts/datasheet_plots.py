@@ -13,6 +13,7 @@ import numpy as np
 
 import long_runs
 import model_bench as bench
+from ngspice_run import simulate as simulate_run, spice_init
 from model_fit import FitError
 from waves import WaveError
 
@@ -228,8 +229,8 @@ def simulate(folder, deck, stop):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    long_runs.spice_init(folder)
-    return bench.simulate(folder, deck, stop)
+    spice_init(folder)
+    return simulate_run(folder, deck, stop)
 
 
 def measure(waves, point):

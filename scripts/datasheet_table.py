@@ -117,8 +117,9 @@ def table(rows, values, layout_rows, pending):
 def model_table(run):
     lines = ["| Corner | VDDH, temperature | Delay at VDDL 0.5 V, transistors / model (ns) | Error | "
              "Energy at VDDL 0.5 V, transistors / model (fJ) | Error | Worst error at a fitted point | "
-             "Model delay, VDDL 0.5 V, VDDH 1.08 V (ns) | Model energy, VDDL 0.5 V, VDDH 1.2 V (fJ) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Delay at VDDL 0.5 V, VDDH 1.08 V, transistors / model (ns) | Error | "
+             "Model energy, VDDL 0.5 V, VDDH 1.2 V (fJ) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         path = run / "spec" / "model" / corner / "model_fit.json"
         try:
@@ -130,7 +131,8 @@ def model_table(run):
                 f"{figures['delay_error_pct']:.2f}% | "
                 f"{figures['transistor_energy_fj']:.1f} / {figures['model_check_energy_fj']:.1f} | "
                 f"{figures['energy_error_pct']:.2f}% | {figures['fit_error_pct']:.2f}% | "
-                f"{figures['delay_ns']:.3f} | {figures['energy_fj']:.1f} |")
+                f"{figures['transistor_spec_delay_ns']:.3f} / {figures['delay_ns']:.3f} | "
+                f"{figures['spec_delay_error_pct']:.2f}% | {figures['energy_fj']:.1f} |")
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise TableError(f"cannot read the model figures of {corner} from {path}: {error}") from error
     return "\n".join(lines)

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model_bench import failures
-from waves import WaveError, Waves, band, crossings, settled_from
+from ngspice_run import simulate, spice_init
+from waves import WaveError, band, crossings, settled_from
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "flusi_bank.osdi"
@@ -144,17 +143,6 @@ def trips(card):
     return values
 
 
-def spice_init(folder):
-    """Outside signoff ngspice must be told where the kit's compact models are.
-
-    Times near 10 s need 15 digits in wrdata to resolve a nanosecond.
-    """
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run(fit_folder, out_folder, name):
     title, sources, stop = SEQUENCES[name]
     levels = trips((fit_folder / "model_card.spice").read_text())
@@ -162,15 +150,7 @@ def run(fit_folder, out_folder, name):
     folder = out_folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spice_init(folder)
-    (folder / "run.sp").write_text(deck(fit_folder, f"Flusi model, {title}", sources, stop))
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    found = failures((folder / "run.log").read_text(errors="replace"))
-    if result.returncode != 0 or found:
-        raise WaveError(f"ngspice failed in {folder}: {'; '.join(found[:3]) or 'exit ' + str(result.returncode)}")
-    waves = Waves.read(folder / "waves.txt")
-    if waves.end < float(stop) * (1 - 1e-6):
-        raise WaveError(f"the run in {folder} stopped at {waves.end:.6g} s, before {stop} s")
+    waves = simulate(folder, deck(fit_folder, f"Flusi model, {title}", sources, stop), float(stop))
     return title, FIGURES[name](waves)
 
 

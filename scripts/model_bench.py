@@ -2,14 +2,13 @@
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model_fit as fit
-from waves import WaveError, Waves
+from ngspice_run import simulate
+from waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "flusi_bank.osdi"
@@ -50,10 +49,6 @@ DETECTOR_STOP = 364e-6
 # Design values that no block run sets: the VDDH at which bias_ref runs and the VREF level at
 # which the detector's VREF gate opens (45 to 125 mV over the corners).
 FIXED = {"bias_vddh": 0.8, "vref_present": 0.085, "vref_nominal": 0.2}
-
-
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error",
-                     re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -155,25 +150,6 @@ def detector_deck(env):
 
 # RUNS
 
-def failures(log_text):
-    """Lines of an ngspice log that say the run failed or stopped early."""
-    return [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
-
-
-def simulate(folder, text, stop):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    found = failures((folder / "run.log").read_text(errors="replace"))
-    if result.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in {folder}: {'; '.join(found[:3]) or 'exit ' + str(result.returncode)}")
-    waves = Waves.read(folder / "waves.txt")
-    if waves.end < stop * (1 - 1e-6):
-        raise BenchError(f"the run in {folder} stopped at {waves.end:.4g} s, before {stop:.4g} s")
-    return waves
-
-
 def unswitched(waves, point):
     vddl, vddh = point["vddl"], point["vddh"]
     return (fit.unswitched_edges(waves, BITS, RISE_WINDOWS, 1, vddl, vddh)
@@ -218,6 +194,8 @@ def points(env):
             chosen[f"fit_{label}_{vddl:g}"] = {"vddl": vddl, "vddh": env["vddh"], "temp": temp}
     chosen["vddh"] = {"vddl": VDDH_POINT_VDDL, "vddh": other_vddh, "temp": env["temp"]}
     chosen["check"] = {"vddl": CHECK_VDDL, "vddh": env["vddh"], "temp": env["temp"]}
+    if abs(env["vddh"] - SPEC_DELAY["vddh"]) > 1e-6:
+        chosen["spec_delay"] = dict(SPEC_DELAY, temp=env["temp"])
     return chosen, other_temp
 
 
@@ -325,7 +303,7 @@ def main():
     parameters = fit_parameters(env, other_temp, chosen, transistor, detector)
 
     # model with no edge charge, for the load it charges itself
-    loaded = {name: point for name, point in chosen.items() if name != "check"}
+    loaded = {name: point for name, point in chosen.items() if name not in ("check", "spec_delay")}
     load = run_all({name: model_job(folder / f"model_{name}", env, point, parameters) for name, point in loaded.items()})
     fit_charges(parameters, env, chosen, transistor, load)
 
@@ -348,6 +326,9 @@ def main():
         "transistor_energy_fj": energy_per_bit(transistor["check"], check, detector) * 1e15,
         "model_check_energy_fj": energy_per_bit(final["check"], check) * 1e15,
         "delay_ns": mean_delay(final["spec_delay"]) * 1e9,
+        "transistor_spec_delay_ns": mean_delay(transistor.get("spec_delay", transistor["check"])) * 1e9,
+        "spec_delay_error_pct": fit.error_pct(mean_delay(final["spec_delay"]),
+                                              mean_delay(transistor.get("spec_delay", transistor["check"]))),
         "energy_fj": energy_per_bit(final["spec_energy"], spec_energy) * 1e15,
         "fit_error_pct": max(fit.error_pct(mean_delay(load[name]), mean_delay(transistor[name])) for name in load),
         "trip_rise_v": detector["trip_rise"],

@@ -148,7 +148,6 @@ def detector_figures(waves, vddh, times):
     collapse, wake, stby and quiet (window for the quiescent currents), each a (start, end) pair.
     """
     half = vddh / 2
-    ok = waves["vddl_ok"]
     time = waves.time
     figures = {}
 

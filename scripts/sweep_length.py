@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ngspice_run import spice_init
+
 LENGTHS_UM = [0.13, 0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.45, 0.5, 0.75, 1.0, 2.0, 5.0]
 
 # corner, process, temperature, |Vgs|, |Vds|
@@ -21,12 +23,6 @@ CASES = {
 def models(process):
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     return f".lib {folder}/cornerMOSlv.lib mos_{process}"
-
-
-def spice_init(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def deck(process, temp, vgs, vds):

@@ -54,7 +54,8 @@ def test_model_table_reads_each_corner(tmp_path):
     import json
     figures = {"transistor_delay_ns": 3.58, "model_check_delay_ns": 3.59, "delay_error_pct": 0.26,
                "transistor_energy_fj": 102.1, "model_check_energy_fj": 102.2, "energy_error_pct": 0.05,
-               "fit_error_pct": 1.2, "delay_ns": 3.7, "energy_fj": 102.2}
+               "fit_error_pct": 1.2, "delay_ns": 3.7, "energy_fj": 102.2,
+               "transistor_spec_delay_ns": 3.63, "spec_delay_error_pct": 1.87}
     for corner in table.CORNERS:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
@@ -62,6 +63,7 @@ def test_model_table_reads_each_corner(tmp_path):
             {"figures": figures, "points": {"check": {"vddh": 1.2, "temp": 27.0, "vddl": 0.5}}}))
     text = table.model_table(tmp_path)
     assert text.count("| 3.580 / 3.590 | 0.26% |") == 3
+    assert text.count("| 3.630 / 3.700 | 1.87% |") == 3
     (tmp_path / "spec" / "model" / "ff_hot" / "model_fit.json").write_text("{}")
     with pytest.raises(table.TableError):
         table.model_table(tmp_path)

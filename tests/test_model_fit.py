@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from conftest import step
 
-import model_bench
 import model_fit as fit
+import ngspice_run
 from waves import WaveError, Waves
 
 VDDL = [0.45, 0.6, 0.8, 1.0]
@@ -192,5 +192,5 @@ def test_detector_missing_signal_fails():
 def test_ngspice_failures_found():
     log = "Circuit: Flusi\nWarning: no error here\ndoAnalyses: TRAN:  Timestep too small; time = 1e-8\n" \
           "tran simulation(s) aborted\nError: incomplete or empty netlist\n"
-    assert len(model_bench.failures(log)) == 3
-    assert model_bench.failures("Circuit: Flusi\nNote: Simulation executed from .control section\n") == []
+    assert len(ngspice_run.failures(log)) == 3
+    assert ngspice_run.failures("Circuit: Flusi\nNote: Simulation executed from .control section\n") == []

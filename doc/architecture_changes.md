@@ -40,6 +40,15 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 - VREF is present at least 5 us before VDDL starts to rise, for the wake time to hold.
 - VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time to hold. VDDL_OK follows VREF by about 4 us, so the power-on budget line of 10 us no longer applies when VREF comes after VDDH.
 
+## Model
+
+| Change | Plan | Now | Why |
+|---|---|---|---|
+| Model bench blocks | the slice and the detector | the extracted shifter_array, and bias_ref, vddl_detector and iso_clamp in one schematic run, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST | The array is the drawn block, and the bias and clamp set the detector's start-up and the clamp delay. |
+| Fit points | not given | the array at VDDL 0.45, 0.6, 0.8 and 1.0 V at the corner's temperature and at a second one (85 C, or 0 C at ff_hot), one point at a second VDDH, all eight bits toggling at 10 MHz for two measured cycles; VDDL 0.5 V is run but not fitted | The agreement row compares at 0.5 V, so that point must not be fitted. |
+| Model form | not given | each bit three equal lags with a delay of fixed + scale x VDDL / ln(1 + exp((VDDL - threshold) / (2 n Ut)))^2 for each edge direction, constants at two temperatures and interpolated, a VDDH coefficient, edge charges as parabolas in VDDL drawn at the rate of the first lag, an output source of 500 Ohm from VDDH; the detector a lag on a smooth threshold whose trip moves with its state; the clamp a lag on VDDL_OK and STBY | Event-free and smooth, so OpenVAF and ngspice give correct results. |
+| Fault mirror_reversed | moves the model's delay | caught by row model_edges | See below. |
+
 ## Rows added by the project
 
 | Row | Figure | Limit | Condition |
@@ -52,3 +61,8 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | vref_late_partial_vddl | vref_late.partial_max_pct | 10% of VDDH | every corner, 10 mismatch samples: as vref_late with VDDL parked at 0.1 V and at 0.25 V, the worse of the two |
 | clamped_current | clamped.current_na | 300 nA | ff_hot, VDDL 1.0 V: shifter array with ISO high, PRE_N low and every input high |
 | hold_mismatch | hold.droop_pct | 10% of VDDH | ff_hot, 10 mismatch samples: each input static high and low for 1 ms, keeper against MN1's leakage |
+| model_edges | model.unswitched_edges | 0 edges | every corner: the model bench's runs of the extracted array at 10 MHz, VDDL 0.45 to 1.0 V, two temperatures; an output that does not follow before its input moves again |
+| model_delay_spec | model.delay_ns | 25 ns | every corner: the model's own delay at VDDL 0.5 V, VDDH 1.08 V |
+| model_energy | model.energy_fj | 150 fJ | tt: the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V |
+
+The plan had the planted mirror fault move the model's delay. With the mirror reversed the extracted array's outputs stop following their inputs at 10 MHz at ss_cold and at tt at VDDL 0.45 V, so the model bench cannot fit the model there, and row model_edges catches the fault by its count of such edges.
