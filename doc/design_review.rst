@@ -276,3 +276,113 @@ on VREF's 10 kOhm source sound.
      - Rows wake (bench supply, VREF present 22 us before VDDL rises) and
        power_on (VREF 1 us after the VDDH ramp, 14.0 to 15.8 us on the
        schematic).
+
+Review of the model
+-------------------
+
+The Verilog-A model, its bench and the new catch of the mirror fault changed
+the plan's verification, so they had a review of their own. A reviewer who had
+no part in the design read only the specification, the plan and
+doc/architecture_changes.md (with its sections Model and Rows added by the
+project), and worked the cases below by hand. Nothing was simulated in the
+review. Where the table quotes a figure, it comes from a run made afterwards,
+named in the last column. The reviewer found the fit points around 0.5 V and
+the bench's CPU time sound (estimated 4 to 10 minutes a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Row model_edges asks for 10 MHz at VDDL 0.45 V, which the specification
+       does not (2 MHz there). By the plan's delay budget the rising delay at
+       ss, 0 C, VDDL 0.45 V could be 50 to 90 ns, over the 50 ns half period,
+       so the intact design could fail the row.
+     - high
+     - None needed. The run at ss_cold, VDDL 0.45 V, VDDH 1.08 V gave a rising
+       delay of 21.7 ns and a falling one of 34.1 ns, after an input edge of
+       13 ns from the core's inverter, so each output follows before its input
+       moves again. The row counts an output edge up to the input's next edge.
+     - Row model_edges at every corner (0 edges in the CI run of bbd0c72).
+       The margin at ss_cold is about 12 ns on the falling edge.
+   * - 21
+     - The specification asks that one circuit fault move a figure of the
+       model. With the mirror reversed the array stops following its inputs,
+       the model cannot be fitted, and the row that fails is the bench's count
+       of unswitched edges, not a figure of the fitted model.
+     - medium
+     - None. At ss_cold, VDDL 0.45 V the faulty array switches no output at
+       all (delay bench, 60 of 60 edges missing), so no rate would let the
+       model be fitted there. The fault fails a row of the model bench by a
+       figure (96 edges at ss_cold in the CI run, 16 at tt in an earlier
+       run of the faults alone), not by a crash.
+     - Fault mirror_reversed (caught by row model_edges in the CI run). The
+       remaining gap is listed here and in the issue's closing note.
+   * - 22
+     - A smooth threshold with state feedback keeps its hysteresis only if the
+       hysteresis is several times the threshold's width, and an operating point
+       found with VDDL inside the window could settle on the unstable middle
+       state with VDDL_OK near VDDH/2.
+     - medium
+     - None needed. The threshold is 2 mV wide against 37 mV of hysteresis at
+       tt. A model run started at VDDL 0.35 V, inside the window, settled at
+       VDDL_OK = 0 V (scratch deck, tt card).
+     - make long: VDDL parked 1 s at each trip changes VDDL_OK once.
+   * - 23
+     - The bank stays released between the falling trip (about 0.33 V) and
+       0.45 V, below the lowest fit point, where MN1 is about 29 times weaker
+       than at 0.45 V while the keeper is not. The transistors may lose a
+       falling input there while the model still passes it.
+     - medium
+     - None in the circuit. VDDL below 0.45 V is outside the operating range,
+       and the datasheet says that VDDL_OK high there does not mean the bits
+       follow their inputs, and that the model's delay there is an
+       extrapolation.
+     - Not run. Listed in the datasheet under Not met or not built.
+   * - 24
+     - The model has no state for CM's drift after a long low, so its first
+       edge after a long standby is that of a periodic edge.
+     - medium
+     - None in the model. In this design the drifted bit is at most 2.2%
+       slower than the others (delay bench, bit 3 against the rest, 11.74
+       against 11.49 ns at ss_cold, 4.20 against 4.11 ns at tt).
+     - Row delay, whose bench starts bit 3 drifted. The datasheet states the
+       model's limit.
+   * - 25
+     - The model's detector was read as having no start-up: with VDDH ramped
+       and VREF present, a single decision lag would release VDDL_OK about
+       1 us after VDDH, against at least 4 us on the transistors.
+     - medium
+     - The model has bias and VREF-gate states, but the VREF gate's delay ran
+       from t = 0 even with VDDH down. It now starts once the bias is up. With
+       VREF present and a 1 us VDDH ramp, the model releases VDDL_OK 4.6 us
+       after VDDH starts, where it gave 1.5 us before (scratch deck, tt card).
+     - make long (VDDH power-up with VDDL absent, 1 s) and the model bench's
+       detector run, which fits the VREF-gate delay.
+   * - 26
+     - The VDDH coefficient comes from one point at VDDL 0.6 V and is used
+       0.24 V away at ff_hot, and the agreement row compares only the mean of
+       rise and fall at the corner's own VDDH.
+     - medium
+     - The bench now also runs the array at the specification's delay
+       condition (VDDL 0.5 V, VDDH 1.08 V) and prints the model's error there
+       (1.9% at tt, 3.2% at ff_hot in the CI run of bbd0c72). Rise and fall
+       keep their own curves, but only the mean is held by a row.
+     - model.spec_delay_error_pct, printed at every corner and tabled in the
+       datasheet. No row holds it.
+   * - 27
+     - The model has no standby leakage of the slices, and its energy might
+       count the output load twice.
+     - medium
+     - The load is not counted twice: the fit subtracts what the model's own
+       output draws for the load in a first model run. The model draws the
+       shared blocks' quiescent current from the bias, detector and clamp run,
+       but not the slices' leakage (about 7 nA a slice at ff, 85 C), so
+       energy over a long standby is low by that much.
+     - model.energy_error_pct at every corner (at most 4.1% in the CI run of
+       bbd0c72). The datasheet states the missing leakage.

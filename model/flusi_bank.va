@@ -24,10 +24,11 @@
 `define STAGES_MEDIAN 2.67406
 
 // BIT
-// Input level, three lags, then the output threshold and the clamp. OUT is a source of
-// drive * VDDH behind out_resistance that charges the load from VDDH and discharges it into
-// VSS, with no crowbar current; the driver's own crowbar is part of the fitted edge charge. The VDDH and VDDL charges
-// of one edge are drawn at the rate at which the first lag moves, so a whole edge draws them once.
+// Input level, three lags, then the output threshold and the clamp. OUT is a source behind
+// out_resistance that charges the load from VDDH and discharges it into VSS, with no current
+// between the rails, so the driver's own crowbar current is part of the fitted edge charge.
+// The edge charges are drawn at the rate at which the first lag moves, so a whole edge draws
+// each of them once.
 `define BIT(IN, X1, X2, X3, OUT) \
     level = `STEP((V(IN, VSS) - 0.5 * vddl) / in_width); \
     rising = `STEP((level - V(X1)) / direction_width); \

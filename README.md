@@ -17,7 +17,7 @@ doc/datasheet.md is the datasheet: pins, operating conditions, electrical charac
 
 ## Results
 
-The figures below come from the CI run of commit d2cefa5 on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot). The figures of rows other than the model's are the same as in the sign-off runs before the model was added. The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
+The figures below come from the CI run of commit bbd0c72 on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot). The figures of rows other than the model's are the same as in the sign-off runs before the model was added. The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The project needs:
 
 signoff/pending lists everything that is not met or not built yet.
 
-The whole of CI (`.ci/run`, which ends in `make check`) took 17 minutes 54 seconds on 8 cores (117 CPU-minutes) on 2026-12-22 at commit d2cefa5, in a fresh clone with an empty HOME, and gave the figures of the Results tables. The longest bench, pattern, takes 4 minutes 43 seconds at ss_cold on the extracted array (`signoff sim signoff/flusi.toml pattern --corner ss_cold`), and the model bench about 3.5 minutes a corner with two ngspice runs at a time, within the sign-off's default 30-minute time-out and the 10 minutes that we allow a bench.
+The whole of CI (`.ci/run`, which ends in `make check`) took 23 minutes 24 seconds on 8 cores (161 CPU-minutes) on 2026-12-22 at commit bbd0c72, in a fresh clone with an empty HOME, and gave the figures of the Results tables. The longest bench, pattern, takes 4 minutes 43 seconds at ss_cold on the extracted array (`signoff sim signoff/flusi.toml pattern --corner ss_cold`), and the model bench about 3.5 minutes a corner with two ngspice runs at a time, within the sign-off's default 30-minute time-out and the 10 minutes that we allow a bench.
 
 ## Planted faults
 

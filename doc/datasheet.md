@@ -45,6 +45,8 @@ The characterisation drives each input from an sg13g2_inv_1 on VDDL and feeds VR
 
 One corner of these ranges is not covered: at slow silicon and 0 C with VDDL 0.45 V and VDDH 1.32 V a bit can fail to fall under mismatch (Not met or not built).
 
+Between the detector's falling trip (0.31 to 0.36 V over the corners and mismatch samples) and 0.45 V, VDDL_OK can still be high, but the bits are not characterised there and may not follow their inputs. The core must keep VDDL at 0.45 V or more while it drives the inputs, or assert STBY.
+
 The detector needs its reference in time, so the always-on domain must keep these sequencing rules:
 
 - VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V.
@@ -76,7 +78,7 @@ MP2 and the pull-down conduct together while CP passes through the middle of its
 
 ## Electrical characteristics
 
-Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, with the input drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). Both ran in the CI run of commit d2cefa5 on 2026-12-22 (`.ci/run` in a fresh clone), which gave SIGNOFF PASS for the array and SIGNOFF OPEN for the bank, with delay_keeper_mismatch the one open row. Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
+Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, with the input drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). Both ran in the CI run of commit bbd0c72 on 2026-12-22 (`.ci/run` in a fresh clone), which gave SIGNOFF PASS for the array and SIGNOFF OPEN for the bank, with delay_keeper_mismatch the one open row. Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
 
 The Source column says what was simulated. "Extracted array" means the shifter array from its extracted layout (Magic, capacitance only) with bias_ref, vddl_detector and iso_clamp on their schematics, which are not drawn. signoff's own table labels such rows "schematic", because part of the netlist is. The Condition column is each row's own description from the sign-off configuration, so where it says schematic, the Source column gives what the run simulated. delay_keeper_mismatch has no value in the table because two of its samples gave none. Its figures are under Not met or not built. "Model" means the Verilog-A model, fitted at the same corner to block simulations of the extracted array and the schematic blocks.
 
@@ -143,15 +145,24 @@ model/flusi_bank.va is an event-free behavioural model of the whole bank, compil
 - Each input edge draws from VDDH and VDDL the charge per edge that was fitted, a parabola in VDDL, at the rate at which the first lag moves.
 - The detector compares VDDL with its trip scaled by VREF. The trip moves from the rising to the falling value as the decision state rises, which gives the hysteresis. Decision times, the VREF gate, the bias start-up and the clamp delay are lags with fitted time constants.
 - The clamp forces every output low while VDDL_OK is low or STBY is high.
+- VDDL_OK also waits for a bias state, which follows VDDH with the bias start-up time, and a VREF-gate state, whose delay starts once the bias is up.
 
-The model bench (`signoff sim signoff/flusi.toml model`, scripts/model_bench.py) fits the model at each corner. It simulates the extracted array at VDDL 0.45, 0.6, 0.8 and 1.0 V at the corner's temperature and at a second one (85 C, or 0 C at ff_hot), at the corner's VDDH and once at a second VDDH, with all eight bits toggling at 10 MHz, and the bias, detector and clamp together in one run. It then fits the parameters, simulates the model with the same drivers and loads, and compares it with the transistors at VDDL 0.5 V, which is not a fitted point.
+The model leaves out what it was not fitted to:
+
+- Its delay is that of a periodic edge. The first edge after a long low, with CM drifted to VDDL, is up to 2.2% slower on the transistors (delay bench, bit 3 against the others).
+- It draws the shared blocks' quiescent current but not the slices' leakage (about 7 nA a slice at ff, 85 C), so its energy over a long standby is low by that much.
+- Its comparator has no noise, so it cannot show chatter with VDDL parked at a trip.
+- Below VDDL 0.45 V its delay is an extrapolation of the fitted curve.
+- Its VDDH dependence is one coefficient, fitted at VDDL 0.6 V. The bench checks it at the specification's delay condition (VDDL 0.5 V, VDDH 1.08 V) at every corner, in the table below.
+
+The model bench (`signoff sim signoff/flusi.toml model`, scripts/model_bench.py) fits the model at each corner. It simulates the extracted array at VDDL 0.45, 0.6, 0.8 and 1.0 V at the corner's temperature and at a second one (85 C, or 0 C at ff_hot), at the corner's VDDH and once at a second VDDH, with all eight bits toggling at 10 MHz, and the bias, detector and clamp together in one run. It then fits the parameters, simulates the model with the same drivers and loads, and compares it with the transistors at VDDL 0.5 V, which is not a fitted point, at the corner's VDDH and at the specification's 1.08 V.
 
 <!-- model table: generated by scripts/datasheet_table.py, do not edit -->
-| Corner | VDDH, temperature | Delay at VDDL 0.5 V, transistors / model (ns) | Error | Energy at VDDL 0.5 V, transistors / model (fJ) | Error | Worst error at a fitted point | Model delay, VDDL 0.5 V, VDDH 1.08 V (ns) | Model energy, VDDL 0.5 V, VDDH 1.2 V (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 C | 3.585 / 3.594 | 0.26% | 102.1 / 102.0 | 0.10% | 1.24% | 3.702 | 102.0 |
-| ss_cold | 1.08 V, 0 C | 10.396 / 10.787 | 3.76% | 81.6 / 78.3 | 4.09% | 6.19% | 10.787 | 99.4 |
-| ff_hot | 1.32 V, 85 C | 1.908 / 1.923 | 0.77% | 154.7 / 157.9 | 2.03% | 1.55% | 2.032 | 122.3 |
+| Corner | VDDH, temperature | Delay at VDDL 0.5 V, transistors / model (ns) | Error | Energy at VDDL 0.5 V, transistors / model (fJ) | Error | Worst error at a fitted point | Delay at VDDL 0.5 V, VDDH 1.08 V, transistors / model (ns) | Error | Model energy, VDDL 0.5 V, VDDH 1.2 V (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 V, 27 C | 3.585 / 3.594 | 0.26% | 102.1 / 102.0 | 0.10% | 1.24% | 3.634 / 3.702 | 1.87% | 102.0 |
+| ss_cold | 1.08 V, 0 C | 10.396 / 10.787 | 3.76% | 81.6 / 78.3 | 4.09% | 6.19% | 10.396 / 10.787 | 3.76% | 99.4 |
+| ff_hot | 1.32 V, 85 C | 1.908 / 1.923 | 0.77% | 154.7 / 157.9 | 2.03% | 1.55% | 1.970 / 2.032 | 3.18% | 122.3 |
 <!-- end of model table -->
 
 The detector's block run in the same sign-off run gives these figures, which the model takes as its parameters (schematic bias_ref, vddl_detector and iso_clamp, VREF 0.2 V):

@@ -268,6 +268,7 @@ The model bench (scripts/model_bench.py, listed as bench model in signoff/flusi.
 | the same at the second temperature (85 C, or 0 C at ff_hot) | extracted array | the same at temp_b |
 | VDDL 0.6 V at the second VDDH (1.08 V, or 1.32 V at ss_cold) | extracted array | VDDH coefficients of delay and charge |
 | VDDL 0.5 V at the corner's VDDH and temperature | extracted array | the comparison, not fitted |
+| VDDL 0.5 V, VDDH 1.08 V at the corner's temperature (tt and ff_hot) | extracted array | the comparison at the specification's delay condition, not fitted |
 | VDDH ramp, late VREF, slow VDDL ramp down and up, collapse, wake, STBY pulse | schematic bias_ref, vddl_detector, iso_clamp | trips, decision times, VREF and bias delays, clamp delay, quiescent currents |
 
 The delay curve is fitted on the relative error by a grid over threshold and slope factor with a linear least-squares fit of the fixed part and the scale at each grid point. The edge charges are the array's charge per half period, plus the shared blocks' quiescent current, less what the model itself draws for the output load in a first model run with no edge charge, fitted as a parabola in VDDL at each temperature. An output that does not cross before its input moves again counts as an unswitched edge, and the model is fitted only when there is none (row model_edges).
