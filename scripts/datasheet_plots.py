@@ -3,7 +3,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -13,7 +12,7 @@ import numpy as np
 
 import long_runs
 import model_bench as bench
-from ngspice_run import simulate as simulate_run, spice_init
+from ngspice_run import SpiceError, kit_stdcells, simulate as simulate_run, spice_init
 from model_fit import FitError
 from waves import WaveError
 
@@ -216,13 +215,10 @@ def array_source(folders):
 # MODEL RUNS
 
 def stdcells():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DatasheetError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    return path
+    try:
+        return kit_stdcells()
+    except SpiceError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def simulate(folder, deck, stop):

@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ngspice_run import simulate, spice_init
+from model_bench import OSDI
+from ngspice_run import kit_stdcells, simulate, spice_init
 from waves import WaveError, band, crossings, settled_from
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = ROOT / "build" / "model" / "flusi_bank.osdi"
 NOTES = ROOT / "doc" / "design_notes.md"
 HEADING = "## Long sequences on the model"
 BITS = range(8)
@@ -30,8 +29,7 @@ def deck(fit_folder, title, sources, stop):
     outs = " ".join(f"out{bit}" for bit in BITS)
     drives = " ".join("0" if level else "vddl" for level in PATTERN)
     card = (fit_folder / "model_card.spice").read_text()
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    lines = [title, f".include {fit_folder / 'header.spice'}", f".include {stdcells}",
+    lines = [title, f".include {fit_folder / 'header.spice'}", f".include {kit_stdcells()}",
              f".include {ROOT / 'benches' / 'harness.inc'}"]
     lines += sources
     lines += [f"xdrivers {drives} {ins} vddl 0 in_drivers", f"xloads {outs} vddh 0 out_loads",

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model_fit as fit
-from ngspice_run import simulate
+from ngspice_run import kit_stdcells, simulate
 from waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +33,7 @@ RISE_WINDOWS = [(115e-9, 165e-9), (215e-9, 265e-9)]
 FALL_WINDOWS = [(165e-9, 215e-9), (265e-9, 315e-9)]
 CYCLE = 100e-9
 WINDOW = 50e-9
+QUIESCENT_VDDL = 0.5        # V, the detector run's VDDL while its quiescent currents are read
 
 # DETECTOR RUN, s
 DETECTOR_PHASES = {
@@ -62,16 +63,13 @@ def environment():
         raise BenchError(f"not set: {', '.join(missing)}")
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; run make model")
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not stdcells.is_file():
-        raise BenchError(f"{stdcells} is missing")
     return {
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "vddh": float(os.environ["SIGNOFF_VDD"]),
-        "stdcells": str(stdcells),
+        "stdcells": str(kit_stdcells()),
     }
 
 
@@ -171,13 +169,20 @@ def edge_figures(waves, point):
     }
 
 
+def quiescent_charge(quiescent, vddl, time):
+    """Charge that the shared blocks draw from each supply over time; the divider's share scales with VDDL."""
+    return {"vddh": quiescent["quiescent_vddh"] * time,
+            "vddl": quiescent["quiescent_vddl"] * vddl / QUIESCENT_VDDL * time}
+
+
 def energy_per_bit(figures, point, quiescent=None):
     """Per bit per cycle; quiescent adds the shared blocks' current that the array run leaves out."""
     charge_vddh = figures["vddh_rise"] + figures["vddh_fall"]
     charge_vddl = figures["vddl_rise"] + figures["vddl_fall"]
     if quiescent:
-        charge_vddh += quiescent["quiescent_vddh"] * CYCLE
-        charge_vddl += quiescent["quiescent_vddl"] * point["vddl"] / 0.5 * CYCLE
+        shared = quiescent_charge(quiescent, point["vddl"], CYCLE)
+        charge_vddh += shared["vddh"]
+        charge_vddl += shared["vddl"]
     return (charge_vddh * point["vddh"] + charge_vddl * point["vddl"]) / len(BITS)
 
 
@@ -212,7 +217,7 @@ def fit_parameters(env, other_temp, chosen, transistor, detector):
     parameters.update(temp_a=env["temp"], temp_b=other_temp, vddh_fit=env["vddh"])
     for name in ("trip_rise", "trip_fall", "quiescent_vddh", "quiescent_vddl"):
         parameters[name] = detector[name]
-    parameters["quiescent_vddl_at"] = 0.5
+    parameters["quiescent_vddl_at"] = QUIESCENT_VDDL
 
     # Each state crosses one half at ln 2 of its time constant. The model's VREF gate and its
     # decision run in series once VREF arrives.
@@ -249,8 +254,7 @@ def fit_charges(parameters, env, chosen, transistor, load):
         if name not in load:
             continue
         # the model draws the shared blocks' quiescent current as well, and the array run does not
-        shared = {"vddh": parameters["quiescent_vddh"] * WINDOW,
-                  "vddl": parameters["quiescent_vddl"] * point["vddl"] / parameters["quiescent_vddl_at"] * WINDOW}
+        shared = quiescent_charge(parameters, point["vddl"], WINDOW)
         internal[name] = {f"{supply}_{edge}": (transistor[name][f"{supply}_{edge}"] + shared[supply]
                                                - load[name][f"{supply}_{edge}"]) / len(BITS)
                           for supply in ("vddh", "vddl") for edge in ("rise", "fall")}
@@ -317,6 +321,8 @@ def main():
     })
 
     check = chosen["check"]
+    # at ss_cold the corner's VDDH is the specification's, so the check point serves both
+    spec_transistor = transistor.get("spec_delay", transistor["check"])
     figures = {
         "delay_error_pct": fit.error_pct(mean_delay(final["check"]), mean_delay(transistor["check"])),
         "transistor_delay_ns": mean_delay(transistor["check"]) * 1e9,
@@ -326,9 +332,8 @@ def main():
         "transistor_energy_fj": energy_per_bit(transistor["check"], check, detector) * 1e15,
         "model_check_energy_fj": energy_per_bit(final["check"], check) * 1e15,
         "delay_ns": mean_delay(final["spec_delay"]) * 1e9,
-        "transistor_spec_delay_ns": mean_delay(transistor.get("spec_delay", transistor["check"])) * 1e9,
-        "spec_delay_error_pct": fit.error_pct(mean_delay(final["spec_delay"]),
-                                              mean_delay(transistor.get("spec_delay", transistor["check"]))),
+        "transistor_spec_delay_ns": mean_delay(spec_transistor) * 1e9,
+        "spec_delay_error_pct": fit.error_pct(mean_delay(final["spec_delay"]), mean_delay(spec_transistor)),
         "energy_fj": energy_per_bit(final["spec_energy"], spec_energy) * 1e15,
         "fit_error_pct": max(fit.error_pct(mean_delay(load[name]), mean_delay(transistor[name])) for name in load),
         "trip_rise_v": detector["trip_rise"],

@@ -24,6 +24,17 @@ def spice_init(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def kit_stdcells():
+    """The kit's standard-cell netlists, which hold the benches' input drivers and load buffers."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    return path
+
+
 def failures(log_text):
     """Lines of an ngspice log that say the run failed or stopped early."""
     return [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
