@@ -305,6 +305,9 @@ Each entry gives what failed, its cause and the fix. Figures are from the schema
 - Model delay 8% high at VDDL 0.5 V at tt (`signoff sim signoff/flusi.toml model --corner tt`, first cut). The first delay curve, fixed + scale x exp(-(VDDL - 0.45) / slope), could not follow the delay's steeper fall between 0.45 and 0.6 V, where the driving devices leave subthreshold, and it overshot the fall delay at 0.5 V by 10%. A curve in the interpolated drain current of a device driven by VDDL, VDDL / ln(1 + exp((VDDL - threshold) / (2 n Ut)))^2, brought the error to 0.26%.
 - Model delays 0.04 ns long at every point, and 0.7 uA of extra VDDH current at 10 MHz, in the first cut of the model. The output stage was two conductances switched in opposite directions, which added an RC delay and a crowbar current of its own. OUT is now a source behind 500 Ohm that charges the load from VDDH and discharges it into VSS, with no current between the rails.
 - Model bench at ss_cold, VDDL 0.45 V: 16 of 32 edges counted as missing (`signoff sim signoff/flusi.toml model --corner ss_cold`). The core's inverter takes 13 ns to move IN there and the falling output follows 34 ns later, after the fixed 50 ns window. An output edge now counts if it comes before the input's next edge, and the run goes on 45 ns after the last input edge.
+- Model energy 8% off the transistors at ff_hot, VDDL 0.6 V, and 6% off at 0.45 V, with the edge charges a straight line in VDDL (`python3 scripts/datasheet_plots.py` on a snapshot of the model bench's runs). The array's energy at ff_hot falls from 0.45 to 0.8 V and rises again towards 1.0 V. The charges are now parabolas in VDDL. The error at the unfitted 0.5 V point went from 0.6% to 2.0% at ff_hot (`signoff sim signoff/flusi.toml model --corner ff_hot`).
+- Model wake 159 ns after VDDL reached 90% against about 0.3 us on the transistors (`make long`, first cut). The fit took each measured delay as a lag's time constant, but a lag crosses one half at ln 2 of its time constant. The decision, bias, VREF-gate and clamp constants are now the measured delays divided by ln 2, and the same run gives 281 ns.
+- With VDDH ramped and VREF already present, the model released VDDL_OK 1.5 us after VDDH started, because its VREF-gate delay ran from t = 0 while the gate on the transistors needs VDDH and the bias (review case 25, scratch deck with the tt card). The gate's delay now starts once the bias is up, and the same deck gives 4.6 us.
 - Long runs on the model stopped with 'timestep too small' at t = 10 s with a 5 ms maximum step, and with 7 printed digits the times near 10 s could not resolve the nanosecond wake. A 1 ms maximum step (a ten-thousandth of the run) and `set numdgt=15` fixed both.
 - The mirror_reversed fault patch broke the layout rules twice (checked with `signoff extract` and `signoff run signoff/shifter_array.toml` on a patched copy). The narrow MP4's drain strip on CP fell under the Metal1 minimum area (M1.d), and MP4's gate pad no longer lined up with MP3's (Gat.b, M1.b). The patch draws the strip up to MP3's top and lowers the pad.
 
