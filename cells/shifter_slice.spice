@@ -1,19 +1,19 @@
 .subckt shifter_slice IN OUT ISO PRE_N VDDH VDDL VSS
 
 * INV_L1
-XMPI b IN VDDL VDDL sg13_lv_pmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ l=0.18u gives the most current per gate area at 0.45 V, width traded against the load on IN
+XMPI b IN VDDL VDDL sg13_lv_pmos w=0.7u l=0.3u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ l=0.3u: lower threshold at ss, 0 C, so B starts earlier on the tail of a falling IN
 XMNI b IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ lowest threshold at l=0.5u, also sinks the mirror current; 10 mV sigma
 
 * COUPLING CAPACITOR
 XMP1 cm b VDDL VDDL sg13_lv_pmos w=0.15u l=0.18u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ only holds CM at VDDL, the mirror lifts both plates
 XMN1 cp b VSS VSS sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ ten times the keeper at ss, 0 C, VDDL 0.45 V; 6 mV sigma
-XC1 cp cm cap_cmim w=3u l=3u  $ 13.5 fF, about five times the 2.5 fF on CM; kept small for the edge after a long low
+XC1 cp cm cap_cmim w=2.5u l=2.5u  $ 9.4 fF, still twice the load on CM; the mirror lifts less of it on the edge after a long low
 
 * MIRROR
 * MN3 returns to B rather than VSS. B sits at VDDL while the input is low, so MN3 is held at
 * Vgs = -VDDL and the mirror leaks nothing in standby. XMNE cuts the mirror while PRE_N is low,
 * since MP4, the plate short and MP1 would otherwise carry current from VDDH into VDDL.
-XMN3 en IN b VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum width for the load on IN, l=0.5u for current at 0.45 V
+XMN3 en IN b VSS sg13_lv_nmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ starts the mirror; wider costs more on the falling IN than it gains on the rising one
 XMN4 m d on VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ full VDDH gate drive
 XMNE on PRE_N en VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ mirror off while the plates are shorted
 XMP3 m m VDDH VDDH sg13_lv_pmos w=0.15u l=0.22u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ mirror reference at the smallest size

@@ -28,8 +28,8 @@ TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
 # FLOORPLAN, um
 PITCH = 11.7
-CAP_W = 3.0
-CAP_L = 3.0
+CAP_W = 2.5
+CAP_L = 2.5
 SLICE_BOTTOM = -0.3
 Y_A = 0.95                  # VDDL PMOS, gates up
 Y_B1 = 3.4                  # NMOS below the VSS rail, gates down
@@ -47,6 +47,7 @@ ISO_LINE = 8.95
 CAP_AT = (2.1, 2.8)
 CM_VIA = (1.75, 2.45)       # bottom plate down to CM
 CP_VIA = (3.16, 8.3)        # top plate down to CP
+X_IN = 5.6                  # IN pin
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -209,12 +210,12 @@ def draw_slice(name, cap_w=CAP_W, cap_l=CAP_L):
 
     # ROW A, VDDL PMOS
     mp1 = Device(cell, "pmos", 0.15, 0.18, 1.6, Y_A)
-    mpi = Device(cell, "pmos", 0.8, 0.18, 3.88, Y_A)
+    mpi = Device(cell, "pmos", 0.7, 0.3, 3.88, Y_A)
 
     # ROW B1
     mn2 = Device(cell, "nmos", 0.6, 0.3, 0.3, Y_B1)
     mnc, mn1 = chain(cell, "nmos", 1.6, Y_B1, [(0.15, 0.13), (0.8, 0.5)])
-    mni, mn3 = chain(cell, "nmos", 3.56, Y_B1, [(0.3, 0.5), (0.15, 0.5)])
+    mni, mn3 = chain(cell, "nmos", 3.56, Y_B1, [(0.3, 0.5), (0.2, 0.5)])
 
     # ROW B2
     mnp, mns = chain(cell, "nmos", 1.565, Y_B2, [(0.3, 0.13), (0.3, 0.13)])
@@ -251,7 +252,7 @@ def draw_slice(name, cap_w=CAP_W, cap_l=CAP_L):
 
     # SUPPLY STRIPS
     to_rail(mp1.right, VDDL_RAIL[1])
-    to_rail(mpi.left, VDDL_RAIL[1])
+    to_rail(mpi.right, VDDL_RAIL[1])
     for strip in (mn2.left, mn1.right, mni.left):
         to_rail(strip, VSS_RAIL[0])
     for strip in (mnr.right, mno1.left, mno2.right):
@@ -260,24 +261,31 @@ def draw_slice(name, cap_w=CAP_W, cap_l=CAP_L):
         to_rail(strip, VDDH_RAIL[0])
 
     # IN
+    # IN stays in Metal1 between its gates and comes down in Metal2 to the right of the B track,
+    # because every femtofarad between IN and B slows the core's inverter twice over.
     mpi_in = mpi.gate_pad("up")
     in_bar = [mni.gate_pad("down"), mn3.gate_pad("down", edge=Y_B1 - 0.18)]
     metal1(in_bar[0].left, min(p.bottom for p in in_bar), in_bar[1].right, max(p.top for p in in_bar))
-    x_in = snap(in_bar[1].center().x)
-    metal1(mpi_in.left, mpi_in.bottom, x_in + 0.105, mpi_in.top)
-    via1(cell, x_in, 3.07)
-    via1(cell, x_in, mpi_in.center().y)
-    vertical(cell, "Metal2", x_in, SLICE_BOTTOM, 3.07)
+    x_drop = snap(in_bar[1].center().x)
+    x_in = X_IN
+    metal1(x_drop - 0.1, mpi_in.bottom, x_drop + 0.1, in_bar[1].bottom)
+    metal1(mpi_in.left, mpi_in.bottom, x_in + 0.145, mpi_in.top)
+    via1(cell, x_in, mpi_in.center().y, across=True)
+    vertical(cell, "Metal2", x_in, SLICE_BOTTOM, mpi_in.center().y + 0.145)
 
     # B
-    # The turn keeps the B track out from between the IN pads and the IN bar.
-    x_b = mpi.right.center().x
+    # B leaves INV_L1 on the side away from the IN pad and crosses over row B1 to the drain that
+    # XMNI and XMN3 share, so it passes over none of the IN wiring.
     x_turn = 3.75
-    via1(cell, x_b, 1.35)
-    via1(cell, x_b, 3.57)
-    metal1(x_b - 0.105, 3.57, x_b + 0.105, 3.86)
-    vertical(cell, "Metal2", x_b, 1.35, 3.57)
-    horizontal(cell, "Metal2", 2.525, x_turn - 0.1, x_b + 0.1, width=0.25)
+    x_shared = mni.right.center().x
+    y_over = 4.15
+    via1(cell, x_turn, 1.35, across=True)
+    metal1(x_turn, 1.245, mpi.left.right, 1.455)
+    via1(cell, x_shared, 3.57)
+    metal1(x_shared - 0.105, 3.57, x_shared + 0.105, 3.86)
+    vertical(cell, "Metal2", x_turn, 1.35, y_over + 0.1)
+    horizontal(cell, "Metal2", y_over, x_turn - 0.1, x_shared + 0.1)
+    vertical(cell, "Metal2", x_shared, 3.57, y_over)
     via1(cell, x_turn, 2.525, across=True)
     mp1_b = mp1.gate_pad("up")
     mn1_b = mn1.gate_pad("down")
