@@ -14,7 +14,8 @@ Vpre pre_drv 0 {vdd}
 Rpre pre_drv pre_n 2k
 
 * INPUT PATTERN
-* The core inverters invert, so each source is high where its bit is low. Slots are 80 ns.
+* The core inverters invert, so each source is high where its bit is low. Slots are 80 ns, and the
+* run goes on about 160 ns after the last edge so that a slow mismatch sample still gives a figure.
 Vdrv0 drv0 0 PWL(0 {vddl} 80n {vddl} 81n 0 160n 0 161n {vddl} 240n {vddl} 241n 0 320n 0 321n {vddl} 400n {vddl} 401n 0 480n 0 481n {vddl} 560n {vddl} 561n 0 640n 0 641n {vddl} 720n {vddl} 721n 0 800n 0 801n {vddl})
 Vdrv1 drv1 0 PWL(0 {vddl} 80n {vddl} 81n 0 240n 0 241n {vddl} 400n {vddl} 401n 0 560n 0 561n {vddl} 720n {vddl} 721n 0 880n 0 881n {vddl})
 Vdrv2 drv2 0 PWL(0 {vddl} 160n {vddl} 161n 0 240n 0 241n {vddl} 320n {vddl} 321n 0 560n 0 561n {vddl} 640n {vddl} 641n 0 720n 0 721n {vddl})
@@ -36,7 +37,7 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 set num_threads=1
 save v(vddh) v(vddl) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 0.2n 960n
+tran 0.2n 1040n
 
 * THRESHOLDS
 let in_half = v(vddl)[0] / 2
