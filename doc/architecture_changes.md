@@ -1,6 +1,6 @@
 # Changes to the architecture
 
-The bank follows the plan (the Flusi architecture, revised after its first design review) except where listed here. Each change came out of the first cut on transistors or out of the second review of the plan. The figures quoted are from the schematic, in scratch runs of one block (doc/design_notes.md).
+The bank follows the plan (the Flusi architecture, revised after its first design review) except where listed here. Each change came out of the first cut on transistors, out of a review of the plan, or out of the work on the input path at the bottom of VDDL. The figures quoted are from the schematic, in scratch runs of one block, unless a row says otherwise (doc/design_notes.md).
 
 ## Shifter slice
 
@@ -11,7 +11,10 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | INV_L1 NMOS | short | 0.3/0.5 um | lv NMOS has its lowest threshold near L = 0.5 um, so this length gives the most current at a 0.45 V gate. It is the largest leakage term of the slice (3.8 nA at ff, 85 C) and stays within the slice's share. |
 | Keeper | one weak PMOS gated by D | a small PMOS switch gated by D in series with two 0.15/10 um PMOS whose gates are grounded | A single device weak enough for MN1 to win at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V loads D too much. The long pair sets the current (0.27 uA at ss, 0 C), the switch keeps the gate on D small. |
 | Pull-down | standby switch and MN2 in series, PRE_N device unspecified | standby switch (gate CP), PRE_N switch and MN2 in series, with a PMOS from VDDH to D gated by PRE_N | The PRE_N switch opens the pull-down while VDDL is absent, the PMOS holds D high. |
-| C | sized by eq. 2.2 of the thesis | cap_cmim 3 x 3 um, 13.5 fF | About five times the 2.5 fF on CM and 2.5 times the 5.4 fF on CP. A larger C slows the first rising edge after a long low, which the mirror must lift across all of C. |
+| C | sized by eq. 2.2 of the thesis | cap_cmim 2.5 x 2.5 um, 9.4 fF | About twice the load on CM after extraction. The mirror must lift C across its whole swing on the first rising edge after a long low, and the smaller C took 0.9 ns off that edge at ss, 0 C, VDDL 0.45 V. |
+| INV_L1 PMOS | most current per gate area (0.8/0.18 um) | 0.7/0.3 um | At ss, 0 C and VDDL 0.45 V a falling IN waits for the tail of the core's edge before INV_L1 turns B around. The longer PMOS has a lower threshold at ss, 0 C, so B turns earlier. It took 1.5 ns off the mean delay there, for 0.07 um2 more gate on IN. |
+| MN3 | minimum width | 0.2/0.5 um | Starts the mirror sooner on a rising IN. A wider device costs more on the falling IN through the load on IN than it gains. |
+| IN and B wiring | not given | INV_L1's PMOS has its drain on the side away from the IN pad, IN comes down in Metal2 to the right of the B track, and B crosses over row B1 to the drain of XMNI and XMN3 | The wire capacitance between IN and B counts twice against the core's inverter, because the two move in opposite directions. It fell from 0.54 to 0.18 fF, and the extracted delay at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V from 31.1 to 26.5 ns together with the sizes above. |
 
 ## Detector and bias
 
@@ -54,7 +57,8 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | Row | Figure | Limit | Condition |
 |---|---|---|---|
 | delay_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.5 V, VDDH 1.08 V, 10 mismatch samples |
-| delay_keeper_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples |
+| delay_floor_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples |
+| in_load | in_load.load_ff | 5 fF | every corner: the charge that one IN draws over a full VDDL swing, divided by VDDL |
 | rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
