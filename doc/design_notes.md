@@ -324,20 +324,65 @@ Layout of the shifter array, checked with the kit's KLayout DRC deck (run_drc.py
 - The kit's KLayout LVS (`make lvs`) did not match. The ntap1 and ptap1 PCells carry "well" and "sub!" marks, which the kit's deck extracts as two-terminal tap devices with the wells on nodes of their own, and its netlist reader takes no device from an X line. The taps are now drawn as plain Activ, Cont and Metal1 (and pSD) boxes, as in the kit's standard cells, and `make lvs` writes its CDL copy with M and C lines. The deck then reported "Netlists match", and signoff's DRC, LVS and delay rows on signoff/shifter_array.toml stayed as they were.
 - Magic's extraction ran for 11 minutes without ending on a first draft of the standby-gate fault patch, whose Via1 landing abutted the D strip at 2.655 um. Moving the new Metal4 route 15 nm to the left let the extraction finish in under 2 s and match the patched schematic.
 
-## Attempts on delay_keeper_mismatch
+## Delay at the bottom of VDDL
 
-The row holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45 V and VDDH 1.32 V. Every stage the signal passes (the core's inverter, INV_L1, MN1) runs below threshold there, and the nominal figure is already 23.5 ns. A 40 mV threshold shift moves the delay by 9.3 ns in the core inverter's NMOS, 6.9 ns in INV_L1's PMOS, 5.5 ns in the core inverter's PMOS, 2.7 ns in MN3, 1.8 ns in INV_L1's NMOS and 1.7 ns in MN1. Most of the spread comes from the core's own sg13g2_inv_1, which the bench draws with mismatch too.
+Row delay_floor_mismatch holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45 V and VDDH 1.32 V. Every device that the signal passes on the VDDL side runs below threshold there: the core's own sg13g2_inv_1, INV_L1, MN3 and MN1.
+
+### What the waveforms show
+
+We reran sample 7 of the sign-off run with the nodes of bit 5 saved (extracted array, seed as in the sign-off run, the delay bench with its run extended to 1.1 us; scratch copy of the deck, not kept). The same bit gave no value in the sign-off run before the input-path change, and the slowest figure after it. Its falling input is late, not lost:
+
+- The core's inverter takes IN from VDDL to 50% in 34 ns after its own input edge, and from 50% to 10% in 37 ns more.
+- INV_L1 does not turn B around until IN is close to 0 V. A PMOS with a 0.45 V gate at ss, 0 C conducts only with nearly its whole gate swing, while INV_L1's NMOS, at its lowest threshold, still holds B low on the tail of IN. In the single-slice deck described below, the landed slice's wiring between IN and B pushed B 56 mV below ground as IN fell, which INV_L1's PMOS had to undo first.
+- MN1 then discharges CP as B rises, and D and OUT follow within 1.5 ns.
+
+The keeper plays no part. CP leaves VDDH as soon as B is high enough for MN1, and in the single-slice deck the falling edge took 31.1 ns at VDDH 1.08 V against 31.3 ns at 1.32 V, and 58.6 against 58.9 ns in a slow mismatch sample, although the keeper is stronger at 1.32 V. The row was first named after a fight between MN1 and the keeper, read from a bit that seemed stuck. That bit was only slower than the bench's 80 ns slot.
+
+The split below is read from the waveforms of each bit's falling input, which sets the figure in every sample, on the extracted array after the input-path change (`signoff sim signoff/flusi.toml delay --corner ss_cold --at vdd=1.32 --at vddl=0.45`, nominal and samples 2 and 7, with the nodes saved in scratch copies of the decks). The stages are measured from IN at 50% of VDDL to B at 10% of VDDL (the core's inverter, waiting for IN's tail), from there to B at 50% (INV_L1), from there to CP at half of VDDH (MN1), and from there to OUT at half of VDDH (the D stage and the NOR).
+
+| Falling input | Nominal, bit 3 | Sample 2, bit 1 | Sample 7, bit 5 |
+|---|---|---|---|
+| IN from 50% to 10% of VDDL (ns) | 11.4 | 26.6 | 37.1 |
+| core's inverter (ns) | 13.4 | 23.6 | 28.4 |
+| INV_L1 (ns) | 5.1 | 8.7 | 10.8 |
+| MN1 (ns) | 9.4 | 12.8 | 13.8 |
+| D stage (ns) | 1.5 | 1.6 | 1.5 |
+| fall delay (ns) | 29.3 | 46.9 | 54.4 |
+| mean of the bit's worst rise and worst fall (ns) | 26.5 | 35.3 | 38.8 |
+
+The rising input of the same bits takes 21 to 25 ns, of which the mirror takes 8 to 15 ns from B at 50% to CP at half of VDDH. The first rising edge after a long low is the slowest, because the mirror must then lift CP across all of C.
+
+The core's inverter alone takes 13 ns of the nominal fall and 24 to 28 ns in the slowest samples. In the single-slice deck (below) the landed slice with its gates and wiring taken off IN still gave 18.6 ns nominal, so even a perfect input stage leaves little room for the spread of the core's own inverter. The load on IN scales the core's part: 5 fF more on IN added 10.8 ns to the mean at this point.
+
+### Attempts
+
+The first four attempts were made before the array was drawn and are kept for the record:
 
 1. First sizing: 47.7 ns nominal (keeper too strong).
 2. Design before the mirror cut: 25.0 to 35.0 ns over ten samples on the schematic (`signoff sim signoff/flusi.toml delay`).
 3. Larger INV_L1 and MN3: 24.3 ns nominal, 25.2 to 32.3 ns on scratch seeds.
-4. C at 2.5 x 2.5 um: 23.1 ns nominal, 23.5 to 29.9 ns on scratch seeds. C stayed at 3 x 3 um.
+4. C at 2.5 x 2.5 um: 23.1 ns nominal, 23.5 to 29.9 ns on scratch seeds. C stayed at 3 x 3 um then.
 
-After the mirror cut was added (review case 13) the sign-off run of 2026-12-21 gave 27.0 to 34.1 ns on the schematic.
+On the extracted array the sign-off run of 2026-12-22 gave 31.7 to 39.5 ns in eight of ten samples and no value in two, and 31.1 ns nominal.
 
-On the extracted array the sign-off run of 2026-12-22 (`signoff run signoff/flusi.toml`) gave 31.7 to 39.5 ns in eight of ten samples. The other two gave no value. Bit 5 of sample 7 rose once and then stayed high through every falling edge, so MN1 lost the fight with the keeper there. Bit 1 of sample 2 did not fall within the 79 ns left after its last falling edge, so it was either stuck or slower than 79 ns. The extracted netlist numbers its devices differently from the schematic, so the samples draw different mismatch and cannot be matched one for one with the schematic run. A stuck output is a functional failure at a supply point that the specification allows, so this row needs a new design of the keeper against MN1, not only more speed.
+The attempts below were made on the input path as a whole. For speed we used a scratch single-slice deck at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V: one slice of the schematic with the extracted wiring of bit 3 added as capacitors, driven by sg13g2_inv_1 and loaded as in the benches, starting from the drifted state and giving two rising and two falling edges in 100 ns slots. It gave 32.1 ns for the landed slice against 31.1 ns from the extracted array. The deck and its scripts were not kept.
 
-The row stays in signoff/pending as a listed miss.
+5. Sizing of every lever on the path. A coordinate search over INV_L1 (both devices, widths and lengths), MN1, MN3, MP1, the mirror pair, C, MP2 and MN2 found no device that moves the delay by more than 1.5 ns. The best point, INV_L1's PMOS at 0.7/0.3 um, MN3 at 0.2 um and C at 2.5 x 2.5 um, gave 30.0 ns against 32.1 ns. A wider MP4, MP2 and MN3 took off 0.1 ns more for 7.5 fJ more energy at tt, so they stayed as they were. The design took this point.
+6. Layout. The wiring of IN came to 1.4 fF, 0.54 fF of it to B. Because IN and B move in opposite directions that coupling counts twice against the core's inverter, and removing it alone took 4.9 ns off in the single-slice deck. INV_L1's PMOS now has its drain on the side away from the IN pad, IN comes down to the right of the B track, and B crosses over row B1 to the shared drain of XMNI and XMN3, so no B wire crosses IN. The coupling fell to 0.18 fF. With the sizes of attempt 5 the extracted array gave 26.5 ns nominal and 27.9 to 38.8 ns over the ten samples (`signoff sim signoff/flusi.toml delay --corner ss_cold --at vdd=1.32 --at vddl=0.45`, 2026-12-22).
+7. Topology. Each change below was run in the single-slice deck on the landed sizes (32.1 ns):
+
+| Change | Delay (ns) | Why it did not help |
+|---|---|---|
+| MN3's source on VSS instead of B | 27.7 | The mirror no longer waits for B, but MN3 leaks into the mirror while IN is low, 21.6 nA more a slice at ff, 85 C, which breaks the standby target |
+| MN3 as two stacked devices on VSS | 32.2 to 38.4 | half the current, twice the gate on IN; still 5.6 to 10.8 nA at ff, 85 C |
+| MN3's source on a node of its own, pulled low by an NMOS on IN | 32.1 to 39.3 | the extra gate on IN costs more than the mirror gains |
+| MN3's source on a second small inverter on IN | 33.2 to 40.5 | as above |
+| two VDDL inverters, with the output inverted once more on VDDH | 32.0 to 40.6 | the first inverter's PMOS still waits for the tail of IN |
+| a PMOS from VDDL to B gated by CM, to use the bootstrap | no value | CM sits below ground after a falling input, so the PMOS holds B high against the next rising input |
+
+None of the topologies beat the sizing and layout of attempts 5 and 6, so the slice keeps its structure.
+
+The worst sample still gives 38.8 ns, and the core's inverter alone takes up to 28 ns of its falling edge. The row stays in signoff/pending with this analysis.
 
 ## Long sequences on the model
 
