@@ -386,3 +386,83 @@ the bench's CPU time sound (estimated 4 to 10 minutes a corner).
        energy over a long standby is low by that much.
      - model.energy_error_pct at every corner (at most 4.1% in the CI run of
        bbd0c72). The datasheet states the missing leakage.
+
+Review of the input-path revision
+---------------------------------
+
+The delay at the bottom of VDDL under mismatch (row delay_floor_mismatch, then
+named after the keeper) was missed in the first release, and the plan was
+revised for the input path and a DC operating point that always converges. A
+reviewer who had no part in the design read the specification, the revised
+plan, the landed netlists and the design notes, with the waveform of the
+failing sample and mismatch runs of the extracted array at three corners, and
+worked the cases by hand from the kit's model and mismatch figures. No
+simulation was run in the review. The plan's input-path section was rewritten
+after it. The last column names what now covers each case, with figures from
+the runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Resizing the slice's VDDL devices alone cannot reach 25 ns. At ss, 0 C,
+       VDDL 0.45 V the core's own sg13g2_inv_1 takes 6 to 12 ns of the falling
+       input and its mismatch at 2.5 sigma 6 to 12 ns more, so ideal slice
+       devices leave about 24 ns for the worst of ten samples.
+     - high
+     - The whole path was budgeted and worked on: sizing, the load on IN, the
+       wiring between IN and B, and six topology variants. The delay split of
+       the worst sample went into the pending list.
+     - Row delay_floor_mismatch at ss_cold (27.9 to 38.8 ns, unmet and
+       pending). The split and the attempts are in the design notes (Delay at
+       the bottom of VDDL).
+   * - 29
+     - Channel length is no lever: the length sweep was run at VDDL 0.45 V,
+       ss, 0 C, and the NMOS sits at its peak near 0.5 um, the PMOS at its
+       best per gate area near 0.18 um, at most 1.3 times left.
+     - high
+     - Length was not used for current per gate area. INV_L1's PMOS went from
+       0.18 to 0.3 um for its lower threshold at ss, 0 C, which lets B turn
+       earlier on the tail of IN; it took 1.5 ns off the mean in the
+       single-slice runs.
+     - Length sweep in the design notes (make sweeps). Row
+       delay_floor_mismatch.
+   * - 30
+     - More gate area on devices that load IN makes the worst bit slower: the
+       core's NMOS gives about 2.9 ns per sigma and 81% of the variance, both
+       growing with the load on IN.
+     - medium
+     - Load on IN budgeted at 5 fF a bit and held by a row. Gate area for
+       mismatch went on no device that loads IN.
+     - Row in_load at every corner (3.97 fF at ss_cold and 4.73 fF at tt, met;
+       6.29 fF at ff_hot with VDDL 1.0 V, unmet and pending). The figure is in
+       the port tables of the README and the datasheet.
+   * - 31
+     - A wider MN1 breaks the current with VDDL absent at ff, 85 C, res wcs:
+       103.2 nA now, about 320 nA with four times MN1, against 300 nA.
+     - medium
+     - MN1 keeps its size. Clamped current and the hold at fs, 85 C were run
+       again after the change on the VDDL side.
+     - Row clamped_current at ff_hot (98.5 nA). Hold with ten samples at fs,
+       85 C in make crossings.
+   * - 32
+     - A wider INV_L1 NMOS breaks the standby target. Its largest leaker is
+       3.8 nA a slice now.
+     - low
+     - INV_L1's NMOS keeps its size.
+     - Row standby_current at ff_hot (176.6 nA).
+   * - 33
+     - The targets leave no room. The array at 1,272 against 1,300 um2, the
+       energy at 102.0 against 102 fJ and the delay at VDDL 0.5 V at 11.86
+       against 11.9 ns, so any change on the input path misses a target.
+     - low
+     - Targets with allowances: array 1,400 um2, energy 110 fJ, delay at VDDL
+       0.5 V 13 ns extracted.
+     - Array area 1,266.6 um2 (signoff/shifter_array.toml), row energy at tt
+       (102.3 fJ), row delay on the array at ss_cold (10.46 ns).
