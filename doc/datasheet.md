@@ -204,12 +204,12 @@ Only the shifter array is drawn. Its area comes from the layout, the others are 
 | Cell | Devices | Device outlines (um2) | Area (um2) | Source |
 |---|---|---|---|---|
 | shifter_array | 200 | 363.1 | 1272.4 | drawn, `signoff run signoff/shifter_array.toml` |
-| bias_ref | 32 | 8655.5 | 30332 | estimate |
+| bias_ref | 32 | 8617.3 | 30198 | estimate |
 | vddl_detector | 119 | 3242.8 | 11364 | estimate |
 | iso_clamp | 14 | 11.9 | 42 | estimate |
-| bank | 365 | 12273 | 43010 | sum |
+| bank | 365 | 12235 | 42876 | sum |
 
-The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of bias_ref (7879 um2 of outline) and the thirty-six 0.5 x 131 um rhigh bars of the divider (2373 um2). Drawn as folded strings they need about 0.75 um2 per um of bar rather than the array's factor, which brings bias_ref to about 14,500 um2 and vddl_detector to about 6,600 um2, and the bank to about 22,400 um2.
+The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of bias_ref (7879 um2 of outline) and the thirty-six 0.5 x 131 um rhigh bars of the divider (2373 um2). Drawn as folded strings they need about 0.75 um2 per um of bar rather than the array's factor, which brings bias_ref to about 14,400 um2 and vddl_detector to about 6,600 um2, and the bank to about 22,300 um2.
 
 ## Not met or not built
 

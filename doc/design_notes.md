@@ -220,13 +220,13 @@ The spacing factor is the one that the drawn array achieved, 1272.4 um2 drawn (`
 
 | Cell | Devices | Device area (um2) | Estimate (um2) |
 |---|---|---|---|
-| bias_ref | 32 | 8655.5 | 30332 |
+| bias_ref | 32 | 8617.3 | 30198 |
 | vddl_detector | 119 | 3242.8 | 11364 |
 | iso_clamp | 14 | 11.9 | 42 |
 | shifter_slice | 25 | 45.4 | 159 |
 | shifter_array | 200 | 363.1 | 1272 |
 
-The resistor strings dominate both analog cells. The nine 0.5 x 1750 um rppd bars of bias_ref take 7879 um2 of its 8656 um2, and the thirty-six 0.5 x 131 um rhigh bars of the divider 2373 of 3243 um2. Neither string would be drawn as straight bars. It would be folded into parallel bars joined at alternate ends, at a pitch of the bar width plus a 0.18 um poly space under one salicide block. The rppd PCell with four 100 um bars (b = 3, ps = 0.18 um) is 2.94 x 101.7 um, about 0.75 um2 per um of bar, and rhigh comes out the same. The array's factor therefore overstates a folded string by more than two times. Folded, the bias resistor needs about 11,800 um2 and the divider about 3,500 um2, which brings bias_ref to about 14,500 um2 and vddl_detector to about 6,600 um2 with the factor kept on their other devices. The table keeps the one factor.
+The resistor strings dominate both analog cells. The nine 0.5 x 1750 um rppd bars of bias_ref take 7879 um2 of its 8617 um2, and the thirty-six 0.5 x 131 um rhigh bars of the divider 2373 of 3243 um2. Neither string would be drawn as straight bars. It would be folded into parallel bars joined at alternate ends, at a pitch of the bar width plus a 0.18 um poly space under one salicide block. The rppd PCell with four 100 um bars (b = 3, ps = 0.18 um) is 2.94 x 101.7 um, about 0.75 um2 per um of bar, and rhigh comes out the same. The array's factor therefore overstates a folded string by more than two times. Folded, the bias resistor needs about 11,800 um2 and the divider about 3,500 um2, which brings bias_ref to about 14,400 um2 and vddl_detector to about 6,600 um2 with the factor kept on their other devices. The table keeps the one factor.
 
 ## D stage crowbar
 
