@@ -324,6 +324,12 @@ Layout of the shifter array, checked with the kit's KLayout DRC deck (run_drc.py
 - The kit's KLayout LVS (`make lvs`) did not match. The ntap1 and ptap1 PCells carry "well" and "sub!" marks, which the kit's deck extracts as two-terminal tap devices with the wells on nodes of their own, and its netlist reader takes no device from an X line. The taps are now drawn as plain Activ, Cont and Metal1 (and pSD) boxes, as in the kit's standard cells, and `make lvs` writes its CDL copy with M and C lines. The deck then reported "Netlists match", and signoff's DRC, LVS and delay rows on signoff/shifter_array.toml stayed as they were.
 - Magic's extraction ran for 11 minutes without ending on a first draft of the standby-gate fault patch, whose Via1 landing abutted the D strip at 2.655 um. Moving the new Metal4 route 15 nm to the left let the extraction finish in under 2 s and match the patched schematic.
 
+DC operating point of the whole bank (bench op, row op_converge):
+
+- Every DC solve failed at ss_cold on the extracted array: 20 of 20 (four codes, five input loads) fell back to ngspice's transient operating point, whose end state had VDDL_OK at 22 uV (`signoff sim signoff/flusi.toml op --corner ss_cold`, before the fix). tt gave 0 of 20, each after dynamic gmin stepping. The capacitors on IN are open at DC and decide only where the transient fallback ends, which is why the loads seemed to matter. The node that ngspice names is the first of its node list that holds nan once a plain Newton step has diverged (vref in the bank, in0 without the shared blocks), so it changes with the deck and says nothing about the cause. Scratch decks with `set ngdebug` printed each gmin step and showed two separate faults.
+- Bias loop. With a conductance G from every node to ground (`.option gshunt`, scratch decks of bias_ref alone at ss, 0 C), the loop stayed starved down to G = 0.35 nS: src at 0.58 mV and vbn at 0.196 V, with BIAS_OK at 1.03 V. At G = 0.25 nS it ran: src at 58 mV and vbn at 0.394 V, with no solution between. In the bank the gmin steps of codes 0xFF and 0x55 stalled at 0.824 nS, where ngspice reported a singular matrix at the bias resistor string. In the starved state XMS1, a full copy of the branch current, held BIAS_OK high, so XMS3 did not inject. XMS1 is now a quarter of XMP1 (0.5/2 um) and XCS a quarter of its area (3 x 3 um). The same sweep then moves continuously, src between 41 and 115 mV, to the unchanged solution (VBP 0.7526 V, vbn 0.4001 V, 14.31 nA from VDDH at ss, 0 C). XMS1 carries no static current, since BIAS_OK only charges XCS. After a 1 us VDDH ramp at ss, 0 C, BIAS_OK crosses half of VDDH at 1.83 us (1.82 us before) and is coupled up to 0.11 V during the ramp (0.05 V before). Codes 0xFF and 0x55 then converge at ss_cold. The benches that the bias touches, rerun after the change (`signoff sim signoff/flusi.toml BENCH --corner CORNER`), gave the figures of the README's Results table: power_on 14.85, 15.84 and 14.0 us (tt, ss_cold, ff_hot), wake 0.31 us and glitch at most 2.56% (ss_cold), detector trips 0.359 to 0.374 V with at least 32.2 mV of hysteresis and, over 30 samples, 0.344 to 0.390 V and at least 30.4 mV, standby 176.7 nA at ff_hot, and 0 errors in system at tt. Only vref_late moved, to 2.39% and 2.44% of VDDH at ss_cold over ten samples (2.36% and 2.41% before).
+- Bottom plate CM of a slice whose input is low. With code 0x00 the gmin steps reached 1 pS every time and failed only when they removed that last 1 pS. Solving with G held at 10, 1 and 0.1 pS, the nodes that moved were all inside the slices: CM at 1.3, 12 and 98 mV (0.36 V in a passing solve of the schematic array), KEEP at 2.6, 25 and 181 mV (0.245 V), and the mirror node M at 0.838, 0.910 and 0.977 V (1.02 V). The shared blocks moved by at most 3.3 mV. CM's own conductance is thus about 0.036 pS: MP1 is off with B at VDDL, and the plate short is off with its gate at 0 V. With the bias fixed, a 1 TOhm resistor from each CM to VSS in a scratch copy of the extracted array let all four codes converge, while the same resistor on KEEP, KEEP_MID, M, ON and EN instead, with the bias held by sources, did not. Node-sets on these nodes did not help either: ngspice applies them only in the first iterations, and dynamic gmin stepping starts again from zero. The fix belongs in shifter_slice, which this change leaves alone. A 0.15/10 um NMOS from CM to VSS gated by B, added in a scratch copy, made every code converge at ss_cold (CM at 1.6 uV with the input low), but it raised the schematic delay at ss_cold, VDDL 0.5 V, VDDH 1.08 V from 8.61 to 11.73 ns (`signoff sim signoff/flusi.toml delay --corner ss_cold --schematic --samples 0` in both copies). Four such devices in series made it 14.90 ns, and their inner nodes, held only by leakage while the input is high, broke the solve of codes 0x55 and 0xA5 again. The op bench at ss_cold stays at 10 of 20 (codes 0x00 and 0xA5; 0x55, which has low inputs too, converged) and is listed in signoff/pending.
+
 ## Attempts on delay_keeper_mismatch
 
 The row holds the delay to 25 ns with ten mismatch samples at ss, 0 C, VDDL 0.45 V and VDDH 1.32 V. Every stage the signal passes (the core's inverter, INV_L1, MN1) runs below threshold there, and the nominal figure is already 23.5 ns. A 40 mV threshold shift moves the delay by 9.3 ns in the core inverter's NMOS, 6.9 ns in INV_L1's PMOS, 5.5 ns in the core inverter's PMOS, 2.7 ns in MN3, 1.8 ns in INV_L1's NMOS and 1.7 ns in MN1. Most of the spread comes from the core's own sg13g2_inv_1, which the bench draws with mismatch too.
