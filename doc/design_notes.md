@@ -190,6 +190,8 @@ The shift is the largest change of any output's 50% crossing against the referen
 
 On the system bench at ss_cold the 198 output edges moved by at most 0.60 ns against the sign-off options (293 s of CPU against 77 s), and VDDL_OK's edges by under 0.1 ns.
 
+The op bench (20 DC solves a corner on the extracted array) ran for 39 s at tt, 107 s at ss_cold and 36 s at ff_hot, one ngspice run each (`signoff sim -j 3 signoff/flusi.toml op`, 109 s in all). Each solve that falls back costs about 14 s, almost all of it in the failed gmin and source stepping, since the deck cuts ngspice's transient fallback to 1 ns.
+
 ## Extracted wiring
 
 The slice's wiring capacitance after extraction, summed over every coupling of the net in bit 3 (`signoff extract signoff/shifter_array.toml shifter_array`, Magic, capacitance only). The estimates are the loads the schematic carried before the layout was drawn.
