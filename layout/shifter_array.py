@@ -209,7 +209,7 @@ def draw_slice(name, cap_w=CAP_W, cap_l=CAP_L):
         metal1(strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
 
     # ROW A, VDDL PMOS
-    mp1 = Device(cell, "pmos", 0.15, 0.18, 1.6, Y_A)
+    mpd, mp1 = chain(cell, "pmos", 1.03, Y_A, [(0.15, 0.13), (0.15, 0.18)])
     mpi = Device(cell, "pmos", 0.7, 0.3, 3.88, Y_A)
 
     # ROW B1
@@ -252,6 +252,8 @@ def draw_slice(name, cap_w=CAP_W, cap_l=CAP_L):
 
     # SUPPLY STRIPS
     to_rail(mp1.right, VDDL_RAIL[1])
+    to_rail(mpd.left, VDDL_RAIL[1])
+    mpd.gate_pad("down", shift=-0.15)
     to_rail(mpi.right, VDDL_RAIL[1])
     for strip in (mn2.left, mn1.right, mni.left):
         to_rail(strip, VSS_RAIL[0])
