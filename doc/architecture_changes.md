@@ -15,6 +15,7 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | INV_L1 PMOS | most current per gate area (0.8/0.18 um) | 0.7/0.3 um | At ss, 0 C and VDDL 0.45 V a falling IN waits for the tail of the core's edge before INV_L1 turns B around. The longer PMOS has a lower threshold at ss, 0 C, so B turns earlier. It took 1.5 ns off the mean delay there, for 0.07 um2 more gate on IN. |
 | MN3 | minimum width | 0.2/0.5 um | Starts the mirror sooner on a rising IN. A wider device costs more on the falling IN through the load on IN than it gains. |
 | IN and B wiring | not given | INV_L1's PMOS has its drain on the side away from the IN pad, IN comes down in Metal2 to the right of the B track, and B crosses over row B1 to the drain of XMNI and XMN3 | The wire capacitance between IN and B counts twice against the core's inverter, because the two move in opposite directions. It fell from 0.54 to 0.18 fF, and the extracted delay at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V from 31.1 to 26.5 ns together with the sizes above. |
+| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway, so it carries no static current. It moves the drift of CM after a falling input from about 20 us to less at ff, 85 C, which the delay bench's drifted bit already covers. |
 
 ## Detector and bias
 
@@ -26,6 +27,7 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | VREF gate | none | a second PMOS pair compares VREF with VSS, with four units on VREF against one on VSS and a mirrored sink on the VREF side. Its threshold lies between 45 and 125 mV at every corner and in ten mismatch samples. Its output vref_ok drives an NMOS in series with the floor device, so VDDL_OK stays low until VREF is present and for about 4 us more. It draws 5.5 nA at ff, 85 C. | With VREF late and VDDL between the floor and the trip window, the tap lies above VREF and the comparator reads VDDL present. Without the gate VDDL_OK rose to VDDH with VDDL parked at 0.25 V at every corner (review case 15). |
 | Divider | rhigh or rppd string, compensated | 36 equal rhigh units, tap at 22/36, hysteresis by shorting 3 units once VDDL_OK is high (22/33), MIM capacitors at the tap in the inverse ratio | Both trips are set by a ratio. rhigh needs a fifth of the squares of rppd, and its temperature coefficient cancels in the ratio. |
 | Bias loop | self-biased nA reference, rppd | PTAT loop, NMOS pair 1:4 built from stacks of eight short devices, PMOS mirror, 8 MOhm of rppd, 0.86 pF on the NMOS gate | lv NMOS matches poorly at nA, so the pair gets the large gate area. The capacitor damps ringing caused by the resistor's own capacitance. |
+| Bias start-up flag | not given | XMS1, which charges BIAS_OK from the loop, is a quarter of the branch device (0.5/2 um), and BIAS_OK's capacitor a quarter of its area (3 x 3 um) | In the DC solve's gmin steps the loop passes through a starved state. A full copy of the branch current held BIAS_OK high there, so the start-up device stayed off and the solve had to jump to the running loop, which failed at ss, 0 C. A quarter copy reads the starved loop as not running. |
 
 ## Interfaces
 
@@ -59,6 +61,7 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | delay_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.5 V, VDDH 1.08 V, 10 mismatch samples |
 | delay_floor_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples |
 | in_load | in_load.load_ff | 5 fF | every corner: the charge that one IN draws over a full VDDL swing, divided by VDDL |
+| op_converge | op.failures | 0 solves | every corner: DC solves of the whole bank, extracted array, input codes 0x00, 0xFF, 0x55 and 0xA5 with 0, 5, 15, 30 and 60 fF from each IN to VSS, under the sign-off options; a solve that falls back to the transient operating point or lands off the rails counts as failed |
 | rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
@@ -69,4 +72,4 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | model_delay_spec | model.delay_ns | 25 ns | every corner: the model's own delay at VDDL 0.5 V, VDDH 1.08 V |
 | model_energy | model.energy_fj | 150 fJ | tt: the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V |
 
-The plan had the planted mirror fault move the model's delay. With the mirror reversed the extracted array's outputs stop following their inputs at 10 MHz at ss_cold and at tt at VDDL 0.45 V, so the model bench cannot fit the model there, and row model_edges catches the fault by its count of such edges.
+The plan had the planted mirror fault move the model's delay. With the mirror reversed the extracted array's outputs stop following their inputs at 10 MHz at ss_cold and at tt at VDDL 0.45 V, so the model bench cannot fit the model there, and row model_edges catches the fault by its count of such edges. A second circuit fault, clamp_crowbar, moves a figure of the fitted model: the PMOS of the PRE_N buffer's first inverter takes its gate from VSS, the clamp draws about 54 uA from VDDH while the bank still works, and the model's own energy at tt goes past 150 fJ (row model_energy).
