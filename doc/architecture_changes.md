@@ -15,7 +15,7 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | INV_L1 PMOS | most current per gate area (0.8/0.18 um) | 0.7/0.3 um | At ss, 0 C and VDDL 0.45 V a falling IN waits for the tail of the core's edge before INV_L1 turns B around. The longer PMOS has a lower threshold at ss, 0 C, so B turns earlier. It took 1.5 ns off the mean delay there, for 0.07 um2 more gate on IN. |
 | MN3 | minimum width | 0.2/0.5 um | Starts the mirror sooner on a rising IN. A wider device costs more on the falling IN through the load on IN than it gains. |
 | IN and B wiring | not given | INV_L1's PMOS has its drain on the side away from the IN pad, IN comes down in Metal2 to the right of the B track, and B crosses over row B1 to the drain of XMNI and XMN3 | The wire capacitance between IN and B counts twice against the core's inverter, because the two move in opposite directions. It fell from 0.54 to 0.18 fF, and the extracted delay at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V from 31.1 to 26.5 ns together with the sizes above. |
-| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway, so it carries no static current. It moves the drift of CM after a falling input from about 20 us to less at ff, 85 C, which the delay bench's drifted bit already covers. |
+| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway, so it carries no static current. CM drifts up faster after a falling input: at ff, 85 C and VDDL 0.5 V it reaches 90% of VDDL 15 us after the edge, where it had not in 60 us before (single-slice scratch runs). The rising edge after such a drift is the one that the delay bench starts bit 3 from. |
 
 ## Detector and bias
 
