@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Failure count of the operating-point bench (benches/op.sp), read from its ngspice log.
-
-The deck prints `op_plan codes ... loads ...` once, then for each solve an `op_case` line, the
-solve's own ngspice messages, the node voltages and an `op_end` line. A solve fails when ngspice
-gave up on it, when it fell back to the transient operating point, when a voltage is missing or not
-a number, or when VDDL_OK, an input or an output is not within 10% of the rail that the code asks for.
-A planned solve that the log does not show counts as a failure too.
-"""
 import argparse
 import math
 import os
