@@ -65,7 +65,7 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 .control
 set num_threads=1
 set codes = ( 0 255 85 165 )
-set loads = ( 0 5 15 30 60 )
+set loads = ( 0 5 15 20 30 40 60 )
 echo op_plan codes $codes loads $loads
 foreach code $codes
   foreach cin $loads

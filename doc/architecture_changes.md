@@ -14,8 +14,8 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | C | sized by eq. 2.2 of the thesis | cap_cmim 2.5 x 2.5 um, 9.4 fF | About twice the load on CM after extraction. The mirror must lift C across its whole swing on the first rising edge after a long low, and the smaller C took 0.9 ns off that edge at ss, 0 C, VDDL 0.45 V. |
 | INV_L1 PMOS | most current per gate area (0.8/0.18 um) | 0.7/0.3 um | At ss, 0 C and VDDL 0.45 V a falling IN waits for the tail of the core's edge before INV_L1 turns B around. The longer PMOS has a lower threshold at ss, 0 C, so B turns earlier. It took 1.5 ns off the mean delay there, for 0.07 um2 more gate on IN. |
 | MN3 | minimum width | 0.2/0.5 um | Starts the mirror sooner on a rising IN. A wider device costs more on the falling IN through the load on IN than it gains. |
-| IN and B wiring | not given | INV_L1's PMOS has its drain on the side away from the IN pad, IN comes down in Metal2 to the right of the B track, and B crosses over row B1 to the drain of XMNI and XMN3 | The wire capacitance between IN and B counts twice against the core's inverter, because the two move in opposite directions. It fell from 0.54 to 0.18 fF, and the extracted delay at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V from 31.1 to 26.5 ns together with the sizes above. |
-| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway, so it carries no static current. CM drifts up faster after a falling input: at ff, 85 C and VDDL 0.5 V it reaches 90% of VDDL 15 us after the edge, where it had not in 60 us before (single-slice scratch runs). The rising edge after such a drift is the one that the delay bench starts bit 3 from. |
+| IN and B wiring | not given | INV_L1's PMOS has its drain on the side away from the IN pad, IN comes down in Metal2 to the right of the B track, and B crosses over row B1 to the terminal that XMNI (drain) and XMN3 (source) share | The wire capacitance between IN and B counts twice against the core's inverter, because the two move in opposite directions. It fell from 0.54 to 0.18 fF, and with the sizes above the extracted delay at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V fell from 31.1 to 26.5 ns nominal, and from 31.7 to 39.5 ns in eight samples (two gave no value) to 27.9 to 38.8 ns in all ten. Row delay_floor_mismatch (25 ns) stays unmet and listed. |
+| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway. It carries current only where something else holds CM low: while the bank is clamped with VDDL present and an input low (CP and CM shorted and held at 0 V by MN1), and in standby through the plate short's own leakage, each under 0.6 nA a slice at ff, 85 C. CM drifts up faster after a falling input: at ff, 85 C and VDDL 0.5 V it reaches 90% of VDDL 15 us after the edge, where it had not in 60 us before (single-slice scratch runs). The rising edge after such a drift is the one that the delay bench starts bit 3 from. |
 
 ## Detector and bias
 
@@ -61,7 +61,7 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | delay_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.5 V, VDDH 1.08 V, 10 mismatch samples |
 | delay_floor_mismatch | delay.delay_ns | 25 ns | ss_cold, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples |
 | in_load | in_load.load_ff | 5 fF | every corner: the charge that one IN draws over a full VDDL swing, divided by VDDL |
-| op_converge | op.failures | 0 solves | every corner: DC solves of the whole bank, extracted array, input codes 0x00, 0xFF, 0x55 and 0xA5 with 0, 5, 15, 30 and 60 fF from each IN to VSS, under the sign-off options; a solve that falls back to the transient operating point or lands off the rails counts as failed |
+| op_converge | op.failures | 0 solves | every corner: DC solves of the whole bank, extracted array, input codes 0x00, 0xFF, 0x55 and 0xA5 with 0, 5, 15, 20, 30, 40 and 60 fF from each IN to VSS, under the sign-off options; a solve fails if ngspice gives up or falls back to its transient operating point, or if VDDL_OK is not high or an input or output is not at the level that the code asks for |
 | rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
