@@ -466,3 +466,91 @@ the runs named in the design notes.
        0.5 V 13 ns extracted.
      - Array area 1,266.6 um2 (signoff/shifter_array.toml), row energy at tt
        (102.3 fJ), row delay on the array at ss_cold (10.46 ns).
+
+Review of the input-path change
+-------------------------------
+
+The sizes, wiring and new devices of the input-path change and of the DC
+operating point changed the plan, so they had a review of their own. A
+reviewer who had no part in the design read only the specification, the plan
+and doc/architecture_changes.md, and worked the cases below by hand and with
+ngspice runs of single devices of the kit. It found the CM leak device sound
+in every mode but one current path (case 37), the smaller C sound against the
+bootstrap and the hold, the longer INV_L1 PMOS leakier by less than the old
+one, MN3 free of standby leakage, the bias flag's coupling at power-up
+harmless, and fault clamp_crowbar a plausible slip that fails row
+model_energy about five times over. It did not check bias_ref's BIAS_OK
+threshold, whole-bank runs, the layout or the CPU time. The last column names
+what covers each case, with figures from runs made afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Row in_load fails at ff_hot. At ff, 85 C and VDDL 1.0 V the gates on IN
+       are in strong inversion: INV_L1's NMOS 1.88 fF, its PMOS 2.45 fF (1.89
+       fF for the old 0.8/0.18 um), MN3 1.02 to 1.39 fF and the coupling to
+       B 0.36 fF, 5.7 to 6.1 fF before IN's wire to ground.
+     - medium
+     - None in the circuit. Gating MN3 from an inverter on B, which the
+       reviewer proposed to take 1 to 1.4 fF off IN, made the delay at ss,
+       0 C, VDDL 0.45 V 1.6 to 4.4 ns slower in the single-slice runs (the
+       rising input waits for the extra stage), so it was not taken. The
+       limit serves the delay at the bottom of VDDL, where the row is met.
+     - Row in_load: 3.97 fF at ss_cold, 4.73 fF at tt, 6.29 fF at ff_hot
+       (unmet, listed in signoff/pending). The port tables give all three.
+   * - 35
+     - The change list quoted 26.5 ns at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V
+       without saying that it is the nominal figure and that row
+       delay_floor_mismatch stays unmet.
+     - medium
+     - The change list now gives the nominal figure, the ten samples and the
+       row's status.
+     - Row delay_floor_mismatch (27.9 to 38.8 ns, unmet, listed with the split
+       of its worst bit).
+   * - 36
+     - Row op_converge was described as failing a solve off the rails only, so
+       a solve that converged with the bias starved, VDDL_OK low and every
+       output low would pass. The reviewer also found 20 solves a corner thin
+       evidence, since the failures before the fix did not follow the input
+       capacitance in order.
+     - medium
+     - The bench already failed such a solve: it checks VDDL_OK high, which
+       needs BIAS_OK, and every input and output at the level of its code
+       bit. The change list now says so. Loads of 20 and 40 fF were added, so
+       each corner has 28 solves.
+     - Row op_converge at every corner.
+   * - 37
+     - The CM leak device was said to carry no static current, but it does
+       where something else holds CM low: clamped with VDDL present and an
+       input low (0.56 nA a slice at ff, 85 C, VDDL 1.0 V), and in standby
+       through the plate short's leakage (at most 0.39 nA a slice).
+     - low
+     - The change list now says so. With every input low the clamped array
+       draws 71.2 nA at ff_hot, against 98.5 nA with every input high, which
+       the row already takes (scratch copy of the clamped bench with the
+       inputs low, `signoff sim`, ff_hot). Standby went from 176.6 to
+       176.8 nA.
+     - Rows clamped_current and standby_current at ff_hot.
+   * - 38
+     - XMS1 (0.5/2 um) is not an exact quarter of the 2/2 um branch device
+       because of the narrow-width effect: 0.25 to 0.34 of its current over the
+       corners, highest at ff, 85 C, so a starved loop reads "not running"
+       with about 27% less margin there. No failure was shown.
+     - low
+     - None. bias_ref is a schematic, and the ratio only sets how far the
+       starved state is from BIAS_OK's threshold.
+     - Rows power_on and op_converge at every corner, vref_late with ten
+       samples at each corner.
+   * - 39
+     - The change list named MN3's terminal on B as its source in one row and
+       as its drain in another.
+     - low
+     - Made consistent (MN3's source, XMNI's drain).
+     - Text only.
