@@ -8,11 +8,15 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 # crossings outside CI, as bench:corner
 CROSSINGS := crossings/flusi.toml
 CROSSINGS_LOG := build/crossings.log
+CROSSINGS_JOBS ?= 3
+CROSSINGS_OUT ?= build/crossings
 HOT := fs_hot ff_hot_low ff_hot_wcs
 EVERY := sf_cold $(HOT) ss_cold_bcs
+COLD := ss_cold_wcs sf_cold fs_cold
 CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach corner,$(HOT),hold:$(corner) clamped:$(corner)) \
-	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner)))
+	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner))) \
+	$(foreach corner,$(COLD),yield:$(corner))
 
 .PHONY: typical check test signoff pending sweeps patterns area crossings layout lvs layout-png model long datasheet
 
@@ -42,16 +46,22 @@ patterns:
 area:
 	$(PYTHON) scripts/cell_area.py
 
-# one bench at one corner a call; a failed run is logged and the next one starts
+# One bench at one corner a call, each with its own folder, and a failed run is logged and the
+# next one starts. Rows with samples run them CROSSINGS_JOBS at a time. The CPU time is read from the shell's `times`
+# through a file, since a pipe or a substitution would run it in a fresh subshell.
 crossings: layout
 	@mkdir -p build
 	@echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(CROSSINGS_LOG)
 	@for run in $(CROSSING_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run#*:}; start=$$(date +%s); \
-	  echo "== $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner" | tee -a $(CROSSINGS_LOG); \
-	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner >> $(CROSSINGS_LOG) 2>&1; status=$$?; \
-	  echo "== exit $$status, $$(( $$(date +%s) - start )) s" | tee -a $(CROSSINGS_LOG); \
+	  echo "== $(SIGNOFF) sim -j $(CROSSINGS_JOBS) $(CROSSINGS) $$bench --corner $$corner --out $(CROSSINGS_OUT)/$$bench.$$corner" | tee -a $(CROSSINGS_LOG); \
+	  ( $(SIGNOFF) sim -j $(CROSSINGS_JOBS) $(CROSSINGS) $$bench --corner $$corner --out $(CROSSINGS_OUT)/$$bench.$$corner \
+	      >> $(CROSSINGS_LOG) 2>&1; status=$$?; \
+	    times > build/crossings.times; \
+	    echo "== exit $$status, $$(( $$(date +%s) - start )) s, CPU (user, system) $$(tail -n 1 build/crossings.times)" \
+	      | tee -a $(CROSSINGS_LOG) ); \
 	done
+	@rm -f build/crossings.times
 	@grep '^row ' $(CROSSINGS_LOG) || true
 
 # MODEL
