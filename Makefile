@@ -18,7 +18,7 @@ CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner))) \
 	$(foreach corner,$(COLD),yield:$(corner))
 
-.PHONY: typical check test signoff pending sweeps patterns area crossings layout lvs layout-png model long datasheet
+.PHONY: typical check test signoff pending sweeps patterns area crossings toggle layout lvs layout-png model long datasheet
 
 typical:
 	$(SIGNOFF) sim signoff/flusi.toml system --corner tt
@@ -63,6 +63,10 @@ crossings: layout
 	done
 	@rm -f build/crossings.times
 	@grep '^row ' $(CROSSINGS_LOG) || true
+
+# the highest input toggle rate at which every bit follows, on the crossed cold corners; into build/toggle/toggle.md
+toggle: layout
+	$(PYTHON) scripts/toggle_rate.py --out build/toggle --jobs $(CROSSINGS_JOBS)
 
 # MODEL
 model: build/model/flusi_bank.osdi
