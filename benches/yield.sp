@@ -70,6 +70,22 @@ xdrivers drv0 drv1 drv2 drv3 drv4 drv5 drv6 drv7 in0 in1 in2 in3 in4 in5 in6 in7
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 iso pre_n vddh vddl 0 shifter_array
 xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 
+* SETTLED START
+* Every bit starts at its level, and a low bit's CM at VDDL, as after a long static input with all
+* of the bootstrap charge gone. Held static, CM drifts only to where the leakage of MP1 and of the
+* plate short balance, within about 1 s at ss, 0 C, VDDL 0.45 V, and to 0.36 V nominal and 0.04 to
+* 0.40 V in 20 mismatch samples, so VDDL is the far end of that drift. The conditions also hold
+* the keeper loops during the operating point, which without them did not converge in 3 of those
+* 20 samples.
+.ic v(xdut.x0.cm)={vddl} v(xdut.x0.cp)=0 v(xdut.x0.d)={vdd}
++ v(xdut.x1.cm)={vddl} v(xdut.x1.cp)={vdd} v(xdut.x1.d)=0
++ v(xdut.x2.cm)={vddl} v(xdut.x2.cp)=0 v(xdut.x2.d)={vdd}
++ v(xdut.x3.cm)={vddl} v(xdut.x3.cp)={vdd} v(xdut.x3.d)=0
++ v(xdut.x4.cm)={vddl} v(xdut.x4.cp)=0 v(xdut.x4.d)={vdd}
++ v(xdut.x5.cm)={vddl} v(xdut.x5.cp)={vdd} v(xdut.x5.d)=0
++ v(xdut.x6.cm)={vddl} v(xdut.x6.cp)=0 v(xdut.x6.d)={vdd}
++ v(xdut.x7.cm)={vddl} v(xdut.x7.cp)={vdd} v(xdut.x7.d)=0
+
 * ngspice's default tolerances, since the grid keeps the edges accurate.
 .option reltol=1e-3 trtol=7
 .tran 0.1n {17*half} 0 {half/5}
@@ -77,12 +93,9 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 .control
 set num_threads=1
 
-* SETTLED START
-* The run starts from the operating point with the inputs static, which is the state after a
-* static input of any length. A low bit's CM sits there where the leakage of MP1 and of the plate
-* short balance, 0.363 V at ss, 0 C, VDDL 0.45 V, which a 1 s static transient after a falling
-* edge also reached. ngspice would replace a failed operating point by a 10 us transient, which
-* starts from no such state, so that fallback is switched off and the run stops instead.
+* OPERATING POINT
+* A failed operating point stops the run, since ngspice would otherwise fall back to a
+* 10 us transient and start from whatever state that leaves.
 optran 1 1 1 0 0 0
 save v(vddh) v(vddl) v(drv0) v(drv1) v(drv2) v(drv3) v(drv4) v(drv5) v(drv6) v(drv7)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
