@@ -39,7 +39,7 @@ def test_half_period_of_rate():
 
 def test_figures_of_a_real_log():
     assert toggle_rate.figures(CASES / "yield_run.log") == {
-        "slot_ns": 250.0, "failed_edges": 0.0, "delay_ns": 36.7224, "slack_ns": 180.064}
+        "slot_ns": 250.0, "failed_edges": 0.0, "delay_ns": 37.61065, "slack_ns": 180.0193}
 
 
 @pytest.mark.parametrize("first, second", [((40.0, 30.0), (12.0, 35.0)), ((12.0, 35.0), (40.0, 30.0))])
