@@ -47,8 +47,8 @@ area:
 	$(PYTHON) scripts/cell_area.py
 
 # One bench at one corner a call, each with its own folder, and a failed run is logged and the
-# next one starts. Rows with samples run them CROSSINGS_JOBS at a time. The CPU time is read from the shell's `times`
-# through a file, since a pipe or a substitution would run it in a fresh subshell.
+# next one starts. Rows with samples run them CROSSINGS_JOBS at a time. The CPU time is read from
+# the shell's `times` through a file, since a pipe or a substitution would run it in a fresh subshell.
 crossings: layout
 	@mkdir -p build
 	@echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(CROSSINGS_LOG)
