@@ -10,6 +10,7 @@ CROSSINGS := crossings/flusi.toml
 CROSSINGS_LOG := build/crossings.log
 CROSSINGS_JOBS ?= 3
 CROSSINGS_OUT ?= build/crossings
+TOGGLE_SAMPLES ?= 6
 HOT := fs_hot ff_hot_low ff_hot_wcs
 EVERY := sf_cold $(HOT) ss_cold_bcs
 COLD := ss_cold_wcs sf_cold fs_cold
@@ -66,7 +67,7 @@ crossings: layout
 
 # the highest input toggle rate at which every bit follows, on the crossed cold corners; into build/toggle/toggle.md
 toggle: layout
-	$(PYTHON) scripts/toggle_rate.py --out build/toggle --jobs $(CROSSINGS_JOBS)
+	$(PYTHON) scripts/toggle_rate.py --out build/toggle --samples $(TOGGLE_SAMPLES) --jobs $(CROSSINGS_JOBS)
 
 # MODEL
 model: build/model/flusi_bank.osdi

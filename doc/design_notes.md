@@ -161,6 +161,118 @@ The row hold_mismatch holds the hold figure to 10% of VDDH with ten fixed-seed s
 
 The nominal figure was 0.00045%. The bench reads the outputs only, and the NOR driver hides how far CP sags behind it. A scratch copy of the bench that also read CP of the four bits held high, at the same corner and seeds (not a sign-off run), found CP of bit 0 11 to 22 mV below VDDH at the end of the 1 ms hold, so the keeper wins in every sample. On all four bits CP sags by up to 157 mV at the start of the window, 50 ns after the last edge, while it is still settling.
 
+## Yield at the bottom of VDDL
+
+benches/yield.sp toggles every bit of the shifter array at the specification's pattern rate and counts the edges that the outputs do not follow. It drives the array through the harness's sg13g2_inv_1 inputs on their own VDDL source and loads each output with 20 fF and an sg13g2_buf_1, as the delay bench does. The array is simulated from its extracted layout (Magic, capacitance only). The input inverters and load buffers come from the kit's schematics, which is why signoff labels these rows "on the schematic".
+
+The pattern has 16 slots of one half period each, 250 ns at 2 MHz, set by the deck parameter half_ns. Even bits start low and odd bits high, and the bits take their first edges at slots 1 to 4, each followed by a one-slot pulse, so every bit meets its first edge after a long static level with the least time to follow it. The rest mixes one-slot pulses with runs of two and three slots, and neighbours switch both the same way and opposite ways. There are 73 judged edges, 37 rising and 36 falling, four or five of each on every bit. Every bit toggles once more at slot 16, which only closes the window of its last judged edge.
+
+We judge each edge from IN crossing half of VDDL after its drive edge. It fails if IN does not cross before the next drive edge, if OUT does not cross half of VDDH in the same direction before IN's next crossing, or if OUT has left the new side again by then. The deck always prints failed_edges. Only when every edge followed does it print the worst delay (delay_ns, the mean of the worst rise and worst fall of the worst bit, and rise_ns and fall_ns, the worst over every bit) and the least time left between an output crossing and the next input edge (slack_ns). It also prints slot_ns, the half period as applied, read from bit 0's drive edges. Each measure is preset to a value it cannot return and checked.
+
+### Settled start
+
+Held static after a falling input, CM climbs from its bootstrapped level towards the point where the leakage of MP1 and of the plate short balance. In a 1 s static transient at ss, 0 C, VDDH 1.32 V, VDDL 0.45 V (nominal devices, scratch deck) it went from -0.37 V to -0.23 V at 10 us, -0.10 V at 1 ms, 0.09 V at 100 ms and 0.27 V at 0.3 s, and reached the operating point's 0.363 V at 1 s. Bit 0's operating point lay between 0.04 and 0.40 V in 20 mismatch samples at ss_cold_wcs, always below VDDL.
+
+The bench therefore starts every bit at its level by initial condition (.ic on CM, CP and D), with CM of a low bit at VDDL, that is with all of its bootstrap charge gone. This is the far end of the drift, and the delay bench takes the same state for its bit 3, where it cost 0.3 ns against the operating point at ss_cold_wcs (31.13 against 30.82 to 30.93 ns). We chose the initial condition over a settling transient because the plain operating point did not converge in 3 of the 20 samples at ss_cold_wcs (KLU instead failed in 2 others), and a transient that settles CM for about 1 s needs one to start from. With the initial condition the operating points of all 20 samples converged at each of ss_cold_wcs, sf_cold and fs_cold, at VDDL 0.45 V and at 0.5 V (scratch runs of the operating point alone). The deck turns off ngspice's fallback to a 10 us transient operating point, so an operating point that fails stops the run.
+
+### Time step
+
+ngspice takes a breakpoint at every PWL corner. A PWL source on its own node repeats ten corners in the first 40% of every slot, where the edges settle, the maximum step is a fifth of a slot, and the deck sets ngspice's default tolerances (`reltol=1e-3 trtol=7`) over the sign-off options. We compared it with the sign-off options and a 0.2 ns maximum step everywhere, on the extracted array at ss_cold_wcs with nominal devices (scratch copies of the deck, 2026-12-22). The difference is the largest change of any of the 73 edge delays.
+
+| Slot (ns) | Tolerances | Step control | CPU (s) | Largest delay difference |
+|---|---|---|---|---|
+| 250 | sign-off | 0.2 ns maximum | 180 | reference |
+| 250 | default | breakpoint grid, 50 ns maximum (the bench) | 30.5 | 0.064 ns (0.19%) |
+| 250 | sign-off | 50 ns maximum, no grid | 114 | 0.012 ns |
+| 250 | default | 50 ns maximum, no grid | 40 | 0.18 ns |
+| 60 | sign-off | 0.2 ns maximum | 130 | reference |
+| 60 | default | breakpoint grid, 12 ns maximum (the bench) | 42 | 0.096 ns (0.28%) |
+
+The first two rows are the bench as committed. The others ran on an earlier version of the deck that started from the plain operating point, with the same pattern and step control. CPU is the user time of the process for the bench and the references, and ngspice's analysis time for the two runs without a grid. The delay figures of the first two rows were 31.16 and 31.13 ns.
+
+### Runs
+
+crossings/flusi.toml holds two rows on these benches, and `make crossings` runs them with the other crossings, three samples at a time.
+
+| Corner | Process | Temp (C) | VDDH (V) | VDDL (V) | res, cap |
+|---|---|---|---|---|---|
+| ss_cold_wcs | ss | 0 | 1.32 | 0.45 | wcs |
+| sf_cold | sf | 0 | 1.32 | 0.45 | typical |
+| fs_cold | fs | 0 | 1.32 | 0.45 | typical |
+| fs_hot | fs | 85 | 1.08 | 1.0 | typical |
+
+| Row | Bench | Condition | Limit |
+|---|---|---|---|
+| yield_edges | yield | 20 fixed-seed mismatch samples at ss_cold_wcs, sf_cold and fs_cold, 2 MHz | 0 failed edges |
+| hold_mismatch | hold | 10 fixed-seed mismatch samples at fs_hot, 1 ms static high and low | at most 10% of VDDH |
+
+The figures below come from `make crossings CROSSING_RUNS="yield:ss_cold_wcs yield:sf_cold yield:fs_cold hold:fs_hot" CROSSINGS_OUT=/tmp/yield_runs/crossings` on 2026-12-22 at commit 6dcbe68, which ran `signoff sim -j 3 crossings/flusi.toml BENCH --corner CORNER` for each pair. Without CROSSING_RUNS the target runs every crossing.
+
+| Corner | Failed edges | delay_ns | rise_ns | fall_ns | slack_ns | CPU |
+|---|---|---|---|---|---|---|
+| ss_cold_wcs | 0 in 20 samples | 30.54 to 43.25 | 25.57 to 36.76 | 35.03 to 63.40 | 161.0 least | 15.1 min |
+| sf_cold | 0 in 20 samples | 11.93 to 16.34 | 12.44 to 20.92 | 10.76 to 17.93 | 220.9 least | 13.9 min |
+| fs_cold | 0 in 20 samples | 8.43 to 9.93 | 7.81 to 10.21 | 9.49 to 12.32 | 237.0 least | 10.3 min |
+
+Every edge followed in all 60 samples. The slowest was sample 7 at ss_cold_wcs, whose worst falling edge took 63.4 ns. At ss_cold_wcs the falling edge sets the worst figure, because the delay runs from IN at half of VDDL while INV_L1 still waits for the slow rest of IN's fall from the core's inverter.
+
+The hold row gave 0.00028% of VDDH on nominal devices and 0.00028 to 0.00056% in the ten samples at fs_hot (2.5 min CPU). The nominal figure was the same at VDDL 0.45 V (`signoff sim crossings/flusi.toml hold --corner fs_hot --samples 0 --at vddl=0.45`). The bench reads the outputs only, as noted under Hold under mismatch.
+
+### Toggle rate
+
+scripts/toggle_rate.py (`make toggle`) searches for the highest input toggle rate at which every edge of the yield bench follows. For each VDDL it runs the bench at a grid of rates, 2, 2.5, 3.2, 4, 5, 6.4, 8, 10, 12.5, 16, 20, 25, 32 and 40 MHz, by setting half_ns through signoff's `--at`, and checks that each run's slot_ns is the half period asked for. A rate passes when no edge failed in any corner and sample. The lowest rate must pass and the highest is tried next, then the search bisects the grid, so it runs at most six rates for each VDDL. It assumes that a rate passes when a higher one does. It runs ss_cold_wcs, sf_cold and fs_cold with six fixed-seed samples each (the first six of the yield row), slowest corner first, and a failing corner ends that rate. A run that fails or prints no figure stops the search with an error. The script writes its tables to build/toggle/toggle.md.
+
+`make toggle` on 2026-12-22 at commit 6dcbe68, as the yield runs, took 28 runs of six samples, 31 minutes on three cores and 91 CPU-minutes. A run at ss_cold_wcs takes about 4 CPU-minutes for six samples, the others a little less.
+
+| VDDL (V) | Highest rate with every edge followed | Half period (ns) | Least slack there (ns) | First rate that failed |
+|---|---|---|---|---|
+| 0.45 | 6.4 MHz | 78.1 | 4.8 (ss_cold_wcs) | 8 MHz, 10 edges in 2 of 6 samples at ss_cold_wcs |
+| 0.5 | 25 MHz | 20 | 1.2 (ss_cold_wcs) | 32 MHz, 8 edges in 2 of 6 samples at ss_cold_wcs |
+
+| Corner | VDDL (V) | Rate (MHz) | Result (six samples) |
+|---|---|---|---|
+| ss_cold_wcs | 0.45 | 2 | followed, least slack 176.7 ns, worst delay 39.29 ns |
+| sf_cold | 0.45 | 2 | followed, least slack 225.4 ns, worst delay 14.59 ns |
+| fs_cold | 0.45 | 2 | followed, least slack 237.0 ns, worst delay 9.85 ns |
+| ss_cold_wcs | 0.45 | 40 | 377 edges did not follow, in 6 samples |
+| ss_cold_wcs | 0.45 | 8 | 10 edges did not follow, in 2 samples |
+| ss_cold_wcs | 0.45 | 4 | followed, least slack 51.6 ns, worst delay 39.23 ns |
+| sf_cold | 0.45 | 4 | followed, least slack 100.4 ns, worst delay 14.57 ns |
+| fs_cold | 0.45 | 4 | followed, least slack 112.0 ns, worst delay 9.85 ns |
+| ss_cold_wcs | 0.45 | 5 | followed, least slack 26.6 ns, worst delay 39.22 ns |
+| sf_cold | 0.45 | 5 | followed, least slack 75.4 ns, worst delay 14.57 ns |
+| fs_cold | 0.45 | 5 | followed, least slack 87.0 ns, worst delay 9.87 ns |
+| ss_cold_wcs | 0.45 | 6.4 | followed, least slack 4.8 ns, worst delay 39.19 ns |
+| sf_cold | 0.45 | 6.4 | followed, least slack 53.5 ns, worst delay 14.56 ns |
+| fs_cold | 0.45 | 6.4 | followed, least slack 65.1 ns, worst delay 9.86 ns |
+| ss_cold_wcs | 0.5 | 2 | followed, least slack 231.3 ns, worst delay 13.56 ns |
+| sf_cold | 0.5 | 2 | followed, least slack 241.9 ns, worst delay 7.18 ns |
+| fs_cold | 0.5 | 2 | followed, least slack 244.0 ns, worst delay 4.78 ns |
+| ss_cold_wcs | 0.5 | 40 | 52 edges did not follow, in 5 samples |
+| ss_cold_wcs | 0.5 | 8 | followed, least slack 43.8 ns, worst delay 13.55 ns |
+| sf_cold | 0.5 | 8 | followed, least slack 54.4 ns, worst delay 7.16 ns |
+| fs_cold | 0.5 | 8 | followed, least slack 56.5 ns, worst delay 4.78 ns |
+| ss_cold_wcs | 0.5 | 16 | followed, least slack 12.6 ns, worst delay 13.51 ns |
+| sf_cold | 0.5 | 16 | followed, least slack 23.2 ns, worst delay 7.12 ns |
+| fs_cold | 0.5 | 16 | followed, least slack 25.3 ns, worst delay 4.76 ns |
+| ss_cold_wcs | 0.5 | 25 | followed, least slack 1.2 ns, worst delay 13.48 ns |
+| sf_cold | 0.5 | 25 | followed, least slack 11.9 ns, worst delay 7.07 ns |
+| fs_cold | 0.5 | 25 | followed, least slack 14.0 ns, worst delay 4.72 ns |
+| ss_cold_wcs | 0.5 | 32 | 8 edges did not follow, in 2 samples |
+
+ss_cold_wcs sets both limits, and at both the least slack is a few nanoseconds, so the next design change can move either answer by a grid step. The six samples do not include sample 7, the slowest of the yield row's twenty at 2 MHz.
+
+Twenty samples at ss_cold_wcs (`signoff sim -j 3 crossings/flusi.toml yield --corner ss_cold_wcs --samples 20 --at half_ns=H --at vddl=V`, same day and bench) moved both answers one grid step down. Sample 7 failed at the two rates that the search had found, both times on bit 5, whose falling edge after a long high took 63.4 ns at 2 MHz. The same seed gave bit 5 its stuck output in the delay bench (Attempts on delay_keeper_mismatch).
+
+| VDDL (V) | Rate (MHz) | Result at ss_cold_wcs, 20 samples | CPU (min) |
+|---|---|---|---|
+| 0.45 | 6.4 | 4 edges did not follow, all on bit 5 of sample 7 | 16.8 |
+| 0.45 | 5 | every edge followed, least slack 10.3 ns, worst fall 63.4 ns | 13.9 |
+| 0.5 | 25 | 2 edges did not follow, both on bit 5 of sample 7 | 12.1 |
+| 0.5 | 16 | every edge followed, least slack 9.4 ns, worst fall 16.6 ns | 11.5 |
+
+With the yield row's twenty samples the highest rate is therefore 5 MHz at VDDL 0.45 V and 16 MHz at 0.5 V, sf_cold and fs_cold having followed at those rates in six samples with at least 75 ns and 23 ns of slack. `make toggle TOGGLE_SAMPLES=20` runs the whole search on twenty samples a corner, at about three times the CPU time.
+
 ## Bench run time
 
 The pattern bench took 800 s at tt (`signoff sim signoff/flusi.toml pattern --corner tt`, schematic, 2026-12-22) with the sign-off options `method=gear reltol=1e-4 trtol=1 chgtol=1e-16` and a 1 ns maximum step. We profiled the first 12 us of its deck with ngspice's `rusage all`:
