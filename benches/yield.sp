@@ -61,7 +61,7 @@ Vdrv7 drv7 0 PWL(0 0
 * ngspice takes a breakpoint at every PWL corner and restarts from a short step there. These
 * corners crowd the first 40% of every slot, where the edges settle, and the maximum step of
 * a fifth of a slot serves the rest. Against the sign-off tolerances and a 0.2 ns step everywhere
-* no edge moved by more than 0.1 ns at ss, 0 C, VDDL 0.45 V, in a quarter to a third of the time.
+* no edge moved by more than 0.1 ns at ss, 0 C, VDDL 0.45 V, in a sixth to a third of the time.
 Vgrid grid 0 PWL(0 0 {0.008*half} 0 {0.016*half} 0 {0.032*half} 0 {0.048*half} 0 {0.064*half} 0
 + {0.096*half} 0 {0.128*half} 0 {0.192*half} 0 {0.256*half} 0 {0.384*half} 0 {half} 0) r=0
 
