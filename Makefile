@@ -17,7 +17,8 @@ COLD := ss_cold_wcs sf_cold fs_cold
 CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach corner,$(HOT),hold:$(corner) clamped:$(corner)) \
 	$(foreach bench,divider_step detector vref_late supply,$(foreach corner,$(EVERY),$(bench):$(corner))) \
-	$(foreach corner,$(COLD),yield:$(corner))
+	$(foreach corner,$(COLD),yield:$(corner)) \
+	$(foreach corner,$(EVERY) ss_cold_wcs fs_cold,op:$(corner))
 
 .PHONY: typical check test signoff pending sweeps patterns area crossings toggle layout lvs layout-png model long datasheet
 

@@ -72,11 +72,7 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 
 * SETTLED START
 * Every bit starts at its level, and a low bit's CM at VDDL, as after a long static input with all
-* of the bootstrap charge gone. Held static, CM drifts only to where the leakage of MP1 and of the
-* plate short balance, within about 1 s at ss, 0 C, VDDL 0.45 V, and to 0.36 V nominal and 0.04 to
-* 0.40 V in 20 mismatch samples, so VDDL is the far end of that drift. The conditions also hold
-* the keeper loops during the operating point, which without them did not converge in 3 of those
-* 20 samples.
+* of the bootstrap charge gone. That is the slow start for the bit's next rising edge.
 .ic v(xdut.x0.cm)={vddl} v(xdut.x0.cp)=0 v(xdut.x0.d)={vdd}
 + v(xdut.x1.cm)={vddl} v(xdut.x1.cp)={vdd} v(xdut.x1.d)=0
 + v(xdut.x2.cm)={vddl} v(xdut.x2.cp)=0 v(xdut.x2.d)={vdd}

@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 SHOWN = ["bias_ref", "vddl_detector", "iso_clamp", "shifter_slice", "shifter_array"]
 REFERENCE = "shifter_array"
-REFERENCE_AREA = 1272.4         # um2, drawn array with its end columns (signoff run signoff/shifter_array.toml)
+REFERENCE_AREA = 1266.6         # um2, drawn array with its end columns (signoff run signoff/shifter_array.toml)
 
 # LAYOUT RULES (um), as the kit's nmos, pmos, cmim, rppd and rhigh PCells apply them
 GAT_C = 0.18                    # gate poly end cap past Activ (Gat.c)

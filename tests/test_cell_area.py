@@ -57,9 +57,9 @@ def test_rules_match_the_kit_outlines(model, width, length, outline):
 
 def test_array_is_eight_slices():
     slice_area = area("shifter_slice", cell_area.CELLS)
-    assert len(cell_area.cell_devices("shifter_array", cell_area.CELLS)) == 200
+    assert len(cell_area.cell_devices("shifter_array", cell_area.CELLS)) == 208
     assert area("shifter_array", cell_area.CELLS) == pytest.approx(8 * slice_area, rel=1e-12)
-    assert cell_area.reference_factor() == pytest.approx(1272.4 / (8 * slice_area), rel=1e-12)
+    assert cell_area.reference_factor() == pytest.approx(1266.6 / (8 * slice_area), rel=1e-12)
 
 
 # GARBLED INPUT
