@@ -8,7 +8,7 @@ XMNI b IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMP1 cm b VDDL VDDL sg13_lv_pmos w=0.15u l=0.18u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ only holds CM at VDDL, the mirror lifts both plates
 * XMPD is always off. While the input is low MP1 and the plate short are off too, and CM would be
 * held by 0.04 pS of leakage only, too little for the DC solve's last gmin step at ss, 0 C.
-XMPD cm VDDL VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ leaks CM to VDDL, where it settles anyway; no static current
+XMPD cm VDDL VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ leaks CM to VDDL, where it settles anyway; under 0.6 nA where CM is held low (clamped, standby)
 XMN1 cp b VSS VSS sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ ten times the keeper at ss, 0 C, VDDL 0.45 V; 6 mV sigma
 XC1 cp cm cap_cmim w=2.5u l=2.5u  $ 9.4 fF, still twice the load on CM; the mirror lifts less of it on the edge after a long low
 

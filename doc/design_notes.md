@@ -22,11 +22,11 @@ The NMOS has a strong reverse short-channel effect. Its threshold falls up to L 
 
 | Device | W/L (um) | Reason |
 |---|---|---|
-| INV_L1 PMOS | 0.8/0.18 | most current per gate area at 0.45 V, width traded against the load on IN |
+| INV_L1 PMOS | 0.7/0.3 | l = 0.3 um has a lower threshold at ss, 0 C than 0.18 um, so B starts to rise earlier on the tail of a falling IN; width traded against the load on IN |
 | INV_L1 NMOS | 0.3/0.5 | lowest threshold, so the most current at a 0.45 V gate; it also sinks the mirror's reference current |
 | MP1 | 0.15/0.18 | only holds CM at VDDL, so a weak device lets the mirror lift both plates |
 | MN1 | 0.8/0.5 | more than ten times the keeper at ss, 0 C, VDDL 0.45 V |
-| MN3 | 0.15/0.5 | source on B, so Vgs = -VDDL in standby; l = 0.5 um for current at 0.45 V |
+| MN3 | 0.2/0.5 | source on B, so Vgs = -VDDL in standby; l = 0.5 um for current at 0.45 V; wider costs more on the falling IN than it gains on the rising one |
 | MN4, mirror cut | 0.15/0.13 | full VDDH gate drive |
 | MP3, MP4 | 0.15/0.22, 0.9/0.22 | ratio 6; l = 0.22 um cut MP4's leakage from 5 nA to 0.8 nA |
 | Keeper | 0.15/0.5 switch, two 0.15/10 in series | 0.27 uA at ss, 0 C; the model stops at 10 um, so two devices |
@@ -35,7 +35,8 @@ The NMOS has a strong reverse short-channel effect. Its threshold falls up to L 
 | MN2 | 0.6/0.3 | small gate, so CM carries only 2.5 fF |
 | Plate short | 0.15/0.13 | smallest and highest threshold, so it bleeds least |
 | Output NOR | PMOS 1.5/0.18, NMOS 0.5/0.13 | 22 fF in under 1 ns; l = 0.18 um for a third of the PMOS leakage |
-| C | cap_cmim 3 x 3 um, 13.5 fF | five times CM's 2.5 fF and 2.5 times CP's 5.4 fF; a larger C slows the first edge after a long low |
+| C | cap_cmim 2.5 x 2.5 um, 9.4 fF | about twice CM's load after extraction (MN2's gate and 2.0 fF of wiring); a larger C slows the first edge after a long low, where the mirror must lift CP across all of C |
+| CM leak (XMPD) | 0.15/0.13, always off | gives CM a DC path to VDDL while MP1 and the plate short are off (DC operating point, under Failures met) |
 
 ## Slice leakage at ff, 85 C
 
@@ -306,17 +307,18 @@ The op bench (20 DC solves a corner on the extracted array) ran for 39 s at tt, 
 
 ## Extracted wiring
 
-The slice's wiring capacitance after extraction, summed over every coupling of the net in bit 3 (`signoff extract signoff/shifter_array.toml shifter_array`, Magic, capacitance only). The estimates are the loads the schematic carried before the layout was drawn.
+The slice's wiring capacitance after extraction, summed over every coupling of the net in bit 3. The figures are read from the extracted netlist of the array (Magic, capacitance only) that `make crossings` wrote on 2026-12-22 at commit 290861f, the layout after the input-path change. The estimates are the loads the schematic carried before the layout was drawn, and the column before the change is the first drawn array.
 
-| Net | Estimate (fF) | Extracted (fF) | Largest part |
-|---|---|---|---|
-| B | 0.5 | 1.68 | 0.54 fF to IN |
-| CM | 1.0 | 2.04 | 0.73 fF to VSS, 0.41 fF to CP |
-| CP | 1.0 | 4.26 | 1.11 fF to VSS, 0.75 fF to VDDH |
-| D | 1.0 | 2.33 | 0.62 fF to VSS |
-| OUT | 2.0 | 1.18 | |
+| Net | Estimate (fF) | Extracted before the change (fF) | Extracted (fF) | Largest parts now |
+|---|---|---|---|---|
+| IN | | 1.4 | 1.11 | 0.48 fF to VSS, 0.36 fF to VDDL, 0.18 fF to B |
+| B | 0.5 | 1.68 | 1.46 | 0.55 fF to VSS, 0.33 fF to VDDL, 0.18 fF to IN |
+| CM | 1.0 | 2.04 | 1.96 | 0.76 fF to VSS, 0.40 fF to CP |
+| CP | 1.0 | 4.26 | 4.30 | 1.13 fF to VSS, 0.75 fF to VDDH |
+| D | 1.0 | 2.33 | 2.33 | 0.62 fF to VSS |
+| OUT | 2.0 | 1.18 | 1.18 | 0.41 fF to ISO |
 
-The CM to CP part adds to C rather than loading either plate.
+The CM to CP part adds to C rather than loading either plate. The coupling between IN and B fell from 0.54 to 0.18 fF when B was routed away from IN (Delay at the bottom of VDDL, attempt 6).
 
 ## Cell area
 
@@ -330,19 +332,23 @@ Only the shifter array is drawn. For the other cells we estimate the area from t
 
 The outline is Activ and gate poly for the MOS, the bottom plate for the capacitor and the poly for the resistors. The well, implants and salicide block are shared between devices in a layout, so they go into the allowance. For every device size in the cells the rule gives exactly the outline of the PCell, which we checked by generating each size from the kit's SG13_dev library in $PYTHON_EXE (a scratch script, not kept). A 0.3/0.13 um nmos comes out at 0.81 x 0.66 um and a 3 x 3 um cmim at 4.2 x 4.2 um.
 
-The spacing factor is the one that the drawn array achieved, 1272.4 um2 drawn (`signoff run signoff/shifter_array.toml`) against 363.1 um2 of outlines by the same rule, that is 3.50. It covers wells, taps, rails, routing and the gap between the VDDL and VDDH wells, and it includes the two end columns with their dummy capacitors (about 185 um2). Without them the array would stand at 2.99. The coupling capacitors lie above the NMOS rows but are counted in full, so the factor is on the safe side for cells with large capacitors.
+The spacing factor is the one that the drawn array achieved, 1266.6 um2 drawn (`signoff run signoff/shifter_array.toml`, 109.0 x 11.62 um) against 335.9 um2 of outlines by the same rule, that is 3.77. It covers wells, taps, rails, routing and the gap between the VDDL and VDDH wells, and it includes the two end columns with their dummy capacitors (about 179 um2). Without them the array would stand at 3.24. The factor rose from 3.50 when the input-path change shrank C from 3 x 3 to 2.5 x 2.5 um within a slice of nearly the same size, which took 27 um2 of outline away while the drawn area fell by only 5.8 um2 (from 1272.4 um2). The coupling capacitors lie above the NMOS rows but are counted in full, so the factor is on the safe side for cells with large capacitors.
 
 | Cell | Devices | Device area (um2) | Estimate (um2) |
 |---|---|---|---|
-| bias_ref | 32 | 8617.3 | 30198 |
-| vddl_detector | 119 | 3242.8 | 11364 |
-| iso_clamp | 14 | 11.9 | 42 |
-| shifter_slice | 25 | 45.4 | 159 |
-| shifter_array | 200 | 363.1 | 1272 |
+| bias_ref | 32 | 8617.3 | 32497 |
+| vddl_detector | 119 | 3242.8 | 12229 |
+| iso_clamp | 14 | 11.9 | 45 |
+| shifter_slice | 26 | 42.0 | 158 |
+| shifter_array | 208 | 335.9 | 1267 |
 
-The resistor strings dominate both analog cells. The nine 0.5 x 1750 um rppd bars of bias_ref take 7879 um2 of its 8617 um2, and the thirty-six 0.5 x 131 um rhigh bars of the divider 2373 of 3243 um2. Neither string would be drawn as straight bars. It would be folded into parallel bars joined at alternate ends, at a pitch of the bar width plus a 0.18 um poly space under one salicide block. The rppd PCell with four 100 um bars (b = 3, ps = 0.18 um) is 2.94 x 101.7 um, about 0.75 um2 per um of bar, and rhigh comes out the same. The array's factor therefore overstates a folded string by more than two times. Folded, the bias resistor needs about 11,800 um2 and the divider about 3,500 um2, which brings bias_ref to about 14,400 um2 and vddl_detector to about 6,600 um2 with the factor kept on their other devices. The table keeps the one factor.
+The table is the output of `make area` on 2026-12-22 at commit 290861f.
+
+The resistor strings dominate both analog cells. The nine 0.5 x 1750 um rppd bars of bias_ref take 7879 um2 of its 8617 um2, and the thirty-six 0.5 x 131 um rhigh bars of the divider 2373 of 3243 um2. Neither string would be drawn as straight bars. It would be folded into parallel bars joined at alternate ends, at a pitch of the bar width plus a 0.18 um poly space under one salicide block. The rppd PCell with four 100 um bars (b = 3, ps = 0.18 um) is 2.94 x 101.7 um, about 0.75 um2 per um of bar, and rhigh comes out the same. The array's factor therefore overstates a folded string by more than two times. Folded, the bias resistor needs about 11,800 um2 and the divider about 3,500 um2, which brings bias_ref to about 14,600 um2 and vddl_detector to about 6,800 um2 with the factor kept on their other devices. The table keeps the one factor.
 
 ## D stage crowbar
+
+The runs of this section and of the next were made before the input-path change, on the slice with C at 3 x 3 um, INV_L1's PMOS at 0.8/0.18 um and MN3 at 0.15/0.5 um, and were not repeated after it.
 
 In each slice MP2 (gate CP) drives D from VDDH against the pull-down of XMNS (gate CP), XMNP (gate PRE_N) and XMN2 (gate CM). While CP lies between about one threshold above VSS and one below VDDH, both sides conduct. benches/crowbar.sp measures this on bit 0. It is the energy bench with the channel currents of bit 0 saved, so the conditions are the same (10 MHz, all eight bits toggling, 20 cycles counted). The crowbar charge of an edge is the integral of the smaller of the MP2 and XMNS currents over the half-cycle after the input edge. The deck is not listed in signoff/flusi.toml. We ran it from a copy of that configuration with the deck added as a bench named crowbar, with `--schematic` because the device currents need the schematic's device names.
 
@@ -442,7 +448,8 @@ DC operating point of the whole bank (bench op, row op_converge):
 
 - Every DC solve failed at ss_cold on the extracted array: 20 of 20 (four codes, five input loads) fell back to ngspice's transient operating point, whose end state had VDDL_OK at 22 uV (`signoff sim signoff/flusi.toml op --corner ss_cold`, before the fix). tt gave 0 of 20, each after dynamic gmin stepping. The capacitors on IN are open at DC and decide only where the transient fallback ends, which is why the loads seemed to matter. The node that ngspice names is the first of its node list that holds nan once a plain Newton step has diverged (vref in the bank, in0 without the shared blocks), so it changes with the deck and says nothing about the cause. Scratch decks with `set ngdebug` printed each gmin step and showed two separate faults.
 - Bias loop. With a conductance G from every node to ground (`.option gshunt`, scratch decks of bias_ref alone at ss, 0 C), the loop stayed starved down to G = 0.35 nS: src at 0.58 mV and vbn at 0.196 V, with BIAS_OK at 1.03 V. At G = 0.25 nS it ran: src at 58 mV and vbn at 0.394 V, with no solution between. In the bank the gmin steps of codes 0xFF and 0x55 stalled at 0.824 nS, where ngspice reported a singular matrix at the bias resistor string. In the starved state XMS1, a full copy of the branch current, held BIAS_OK high, so XMS3 did not inject. XMS1 is now a quarter of XMP1 (0.5/2 um) and XCS a quarter of its area (3 x 3 um). The same sweep then moves continuously, src between 41 and 115 mV, to the unchanged solution (VBP 0.7526 V, vbn 0.4001 V, 14.31 nA from VDDH at ss, 0 C). XMS1 carries no static current, since BIAS_OK only charges XCS. After a 1 us VDDH ramp at ss, 0 C, BIAS_OK crosses half of VDDH at 1.83 us (1.82 us before) and is coupled up to 0.11 V during the ramp (0.05 V before). Codes 0xFF and 0x55 then converge at ss_cold. The benches that the bias touches, rerun after the change (`signoff sim signoff/flusi.toml BENCH --corner CORNER`), gave the figures of the README's Results table: power_on 14.85, 15.84 and 14.0 us (tt, ss_cold, ff_hot), wake 0.31 us and glitch at most 2.56% (ss_cold), detector trips 0.359 to 0.374 V with at least 32.2 mV of hysteresis and, over 30 samples, 0.344 to 0.390 V and at least 30.4 mV, standby 176.7 nA at ff_hot, and 0 errors in system at tt. Only vref_late moved, to 2.39% and 2.44% of VDDH at ss_cold over ten samples (2.36% and 2.41% before).
-- Bottom plate CM of a slice whose input is low. With code 0x00 the gmin steps reached 1 pS every time and failed only when they removed that last 1 pS. Solving with G held at 10, 1 and 0.1 pS, the nodes that moved were all inside the slices: CM at 1.3, 12 and 98 mV (0.36 V in a passing solve of the schematic array), KEEP at 2.6, 25 and 181 mV (0.245 V), and the mirror node M at 0.838, 0.910 and 0.977 V (1.02 V). The shared blocks moved by at most 3.3 mV. CM's own conductance is thus about 0.036 pS: MP1 is off with B at VDDL, and the plate short is off with its gate at 0 V. With the bias fixed, a 1 TOhm resistor from each CM to VSS in a scratch copy of the extracted array let all four codes converge, while the same resistor on KEEP, KEEP_MID, M, ON and EN instead, with the bias held by sources, did not. Node-sets on these nodes did not help either: ngspice applies them only in the first iterations, and dynamic gmin stepping starts again from zero. The fix belongs in shifter_slice, which this change leaves alone. A 0.15/10 um NMOS from CM to VSS gated by B, added in a scratch copy, made every code converge at ss_cold (CM at 1.6 uV with the input low), but it raised the schematic delay at ss_cold, VDDL 0.5 V, VDDH 1.08 V from 8.61 to 11.73 ns (`signoff sim signoff/flusi.toml delay --corner ss_cold --schematic --samples 0` in both copies). Four such devices in series made it 14.90 ns, and their inner nodes, held only by leakage while the input is high, broke the solve of codes 0x55 and 0xA5 again. The op bench at ss_cold stays at 10 of 20 (codes 0x00 and 0xA5; 0x55, which has low inputs too, converged) and is listed in signoff/pending.
+- Bottom plate CM of a slice whose input is low. With code 0x00 the gmin steps reached 1 pS every time and failed only when they removed that last 1 pS. Solving with G held at 10, 1 and 0.1 pS, the nodes that moved were all inside the slices: CM at 1.3, 12 and 98 mV (0.36 V in a passing solve of the schematic array), KEEP at 2.6, 25 and 181 mV (0.245 V), and the mirror node M at 0.838, 0.910 and 0.977 V (1.02 V). The shared blocks moved by at most 3.3 mV. CM's own conductance is thus about 0.036 pS: MP1 is off with B at VDDL, and the plate short is off with its gate at 0 V. With the bias fixed, a 1 TOhm resistor from each CM to VSS in a scratch copy of the extracted array let all four codes converge, while the same resistor on KEEP, KEEP_MID, M, ON and EN instead, with the bias held by sources, did not. Node-sets on these nodes did not help either: ngspice applies them only in the first iterations, and dynamic gmin stepping starts again from zero. The fix belongs in shifter_slice, which this change leaves alone. A 0.15/10 um NMOS from CM to VSS gated by B, added in a scratch copy, made every code converge at ss_cold (CM at 1.6 uV with the input low), but it raised the schematic delay at ss_cold, VDDL 0.5 V, VDDH 1.08 V from 8.61 to 11.73 ns (`signoff sim signoff/flusi.toml delay --corner ss_cold --schematic --samples 0` in both copies). Four such devices in series made it 14.90 ns, and their inner nodes, held only by leakage while the input is high, broke the solve of codes 0x55 and 0xA5 again. The op bench at ss_cold stayed at 10 of 20 (codes 0x00 and 0xA5; 0x55, which has low inputs too, converged) and was listed in signoff/pending.
+- CM leak. The fix that landed is an always-off PMOS (XMPD, 0.15/0.13 um, gate, source and bulk on VDDL) from VDDL to CM. It loads neither B nor IN, and it pulls CM towards VDDL, where CM settles after a long low anyway (Settled start, under Yield at the bottom of VDDL). With it the op bench gave 0 failed solves of 20 at tt, ss_cold and ff_hot (`signoff sim signoff/flusi.toml op`, extracted array, before the loads of 20 and 40 fF were added). The device carries current only where something else holds CM low, under 0.6 nA a slice at ff, 85 C (review case 37), and CM drifts up faster after a falling input (Changes to the architecture, Shifter slice). The figures of the rows that it touches are those of the CI run in the README.
 
 ## Delay at the bottom of VDDL
 
