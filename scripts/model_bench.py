@@ -291,7 +291,7 @@ def main():
     # transistors
     jobs = {name: array_job(folder / name, env, point) for name, point in chosen.items()}
     jobs["detector"] = lambda: fit.detector_figures(simulate(folder / "detector", detector_deck(env), DETECTOR_STOP),
-                                                    env["vddh"], DETECTOR_PHASES)
+                                                    env["vddh"], DETECTOR_PHASES, FIXED["bias_vddh"])
     transistor = run_all(jobs)
     detector = transistor.pop("detector")
 

@@ -141,20 +141,23 @@ def _points(vddl, values, least):
 
 # DETECTOR
 
-def detector_figures(waves, vddh, times):
+def detector_figures(waves, vddh, times, bias_vddh):
     """Trips, decision times, start-up delays and quiescent currents of the detector run.
 
     times holds the phase boundaries of the run: vref (VREF edge), slow (slow ramp down and up),
     collapse, wake, stby and quiet (window for the quiescent currents), each a (start, end) pair.
+    bias_vddh is the VDDH at which the model's bias state starts to follow, so the bias delay
+    runs from VDDH passing it, as in the model, and not from the end of the ramp, which the bias
+    can beat at the fast corner.
     """
     half = vddh / 2
     time = waves.time
     figures = {}
 
-    ramp_end = first_crossing(time, waves["vddh"], 0.9 * vddh, 1)
+    bias_start = first_crossing(time, waves["vddh"], bias_vddh, 1)
     start, end = times["vref"]
     bias_time = first_crossing(time, waves["bias_ok"], half, 1)
-    figures["bias_delay"] = bias_time - ramp_end
+    figures["bias_delay"] = bias_time - bias_start
     vref_time = first_crossing(*waves.span("vref", start, end), 0.1, 1)
     figures["vref_delay"] = first_crossing(*waves.span("vddl_ok", start, end), half, 1) - vref_time
 

@@ -137,14 +137,14 @@ PHASES = {"vref": (20e-6, 55e-6), "slow": (58e-6, 312e-6), "quiet": (315e-6, 325
           "collapse": (329e-6, 345e-6), "wake": (345e-6, 361e-6), "stby": (361.5e-6, 364e-6)}
 
 
-def detector_waves(rise_trip=0.36, fall_trip=0.33):
+def detector_waves(rise_trip=0.36, fall_trip=0.33, bias_at=5.9e-6):
     fine = np.arange(361.9e-6, 363.1e-6, 0.1e-9)
     time = np.unique(np.concatenate([np.arange(0, 364e-6, 10e-9), fine, [364e-6]]))
     vddh = step(time, 0, 0, 1.2, edge=1e-6)
     vddl = np.interp(time, [0, 60e-6, 185e-6, 310e-6, 330e-6, 331e-6, 345e-6, 346e-6, 364e-6],
                      [0.5, 0.5, 0.25, 0.5, 0.5, 0, 0, 0.5, 0.5])
     vref = step(time, 30e-6, 0, 0.2, edge=0.1e-6)
-    bias_ok = step(time, 5.9e-6, 0, 1.2, edge=0.2e-6)                  # crosses half at 6 us
+    bias_ok = step(time, bias_at, 0, 1.2, edge=0.2e-6)                  # crosses half 0.1 us after bias_at
     ok = np.zeros_like(time)
     state = 0.0
     for index, (moment, level) in enumerate(zip(time, vddl)):
@@ -165,10 +165,10 @@ def detector_waves(rise_trip=0.36, fall_trip=0.33):
 
 
 def test_detector_known_answer():
-    figures = fit.detector_figures(detector_waves(), 1.2, PHASES)
+    figures = fit.detector_figures(detector_waves(), 1.2, PHASES, 0.8)
     assert figures["trip_rise"] == pytest.approx(0.36, abs=2e-3)
     assert figures["trip_fall"] == pytest.approx(0.33, abs=2e-3)
-    assert figures["bias_delay"] == pytest.approx(5e-6, rel=0.02)
+    assert figures["bias_delay"] == pytest.approx(6e-6 - 0.8 / 1.2 * 1e-6, rel=0.01)   # from VDDH at 0.8 V
     assert figures["vref_delay"] == pytest.approx(4.15e-6, rel=0.02)
     assert figures["decide_rise"] == pytest.approx(0.2e-6, rel=0.05)
     assert figures["decide_fall"] == pytest.approx(0.2e-6, rel=0.05)
@@ -177,16 +177,22 @@ def test_detector_known_answer():
     assert figures["quiescent_vddl"] == pytest.approx(20e-9)
 
 
+def test_bias_faster_than_the_ramp_gives_a_positive_delay():
+    # At ff, 85 C the bias runs before VDDH has reached 90% of its 1 us ramp.
+    figures = fit.detector_figures(detector_waves(bias_at=0.75e-6), 1.2, PHASES, 0.8)
+    assert figures["bias_delay"] == pytest.approx(0.85e-6 - 0.8 / 1.2 * 1e-6, rel=0.02)
+
+
 def test_detector_without_hysteresis_fails():
     with pytest.raises(fit.FitError):
-        fit.detector_figures(detector_waves(rise_trip=0.33, fall_trip=0.36), 1.2, PHASES)
+        fit.detector_figures(detector_waves(rise_trip=0.33, fall_trip=0.36), 1.2, PHASES, 0.8)
 
 
 def test_detector_missing_signal_fails():
     waves = detector_waves()
     del waves.signals["iso"]
     with pytest.raises(WaveError):
-        fit.detector_figures(waves, 1.2, PHASES)
+        fit.detector_figures(waves, 1.2, PHASES, 0.8)
 
 
 def test_ngspice_failures_found():
