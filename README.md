@@ -17,27 +17,27 @@ doc/datasheet.md is the datasheet: pins, operating conditions, electrical charac
 
 ## Results
 
-The figures below come from the CI run of commit bbd0c72 on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot). The figures of rows other than the model's are the same as in the sign-off runs before the model was added. The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
+The figures below come from the CI run of commit fb6b15c on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot). The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
 | function_typical | system | whole sequence at tt | 0 errors | 0 | tt | extracted array |
 | function | system | whole sequence, every corner | 0 errors | 0 | all three | extracted array |
 | pattern | pattern | 100 cycles at 2 MHz, VDDL 0.45 V, every corner | 0 errors | 0 | all three | extracted array |
-| delay (shifter_array) | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 11.86 ns | ss_cold | extracted layout |
-| delay | delay | as above, in the bank's configuration | at most 25 ns | 11.74 ns | ss_cold | extracted array |
-| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 12.97 ns | tt | extracted array |
-| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 102.0 fJ | tt | extracted array |
-| standby_current | standby | whole bank, STBY high, inputs low, VDDL 0.5 V | at most 300 nA | 176.6 nA | ff_hot | extracted array |
+| delay (shifter_array) | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 10.47 ns | ss_cold | extracted layout |
+| delay | delay | as above, in the bank's configuration | at most 25 ns | 10.34 ns | ss_cold | extracted array |
+| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 12.13 ns | tt | extracted array |
+| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 102.4 fJ | tt | extracted array |
+| standby_current | standby | whole bank, STBY high, inputs low, VDDL 0.5 V | at most 300 nA | 176.8 nA | ff_hot | extracted array |
 | hold | hold | 1 ms static high and low | at most 10% of VDDH | 0.00045% | ff_hot | extracted array |
 | wake | supply | VDDL 0 to 0.5 V in 1 us, from 90% to outputs correct | at most 2 us | 0.31 us | all three | extracted array |
-| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 2.56% | ss_cold | extracted array |
+| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 2.57% | ss_cold | extracted array |
 | power_on | power_on | VDDH ramp in 1 us and 100 us, VDDL present | at most 20 us | 15.84 us | ss_cold | extracted array |
 | detector_rise | detector | rising trip, quasi-static | 0.30 to 0.43 V | 0.359 to 0.374 V | all three | schematic |
 | detector_fall | detector | rising minus falling trip | at least 1 mV | 32.2 mV | ss_cold | schematic |
 | detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.344 to 0.390 V | all three | schematic |
 | detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 30.4 mV | ss_cold | schematic |
-| model_delay | model | Verilog-A against transistors, VDDL 0.5 V, the corner's VDDH | at most 15% | 3.76% | ss_cold | model against extracted array |
+| model_delay | model | Verilog-A against transistors, VDDL 0.5 V, the corner's VDDH | at most 15% | 3.88% | ss_cold | model against extracted array |
 
 The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
 
@@ -45,36 +45,38 @@ Rows that the project added after its design reviews (doc/design_review.rst):
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
-| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 14.08 ns | ss_cold | extracted array |
-| delay_keeper_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 31.7 to 39.5 ns in 8 samples, no value in 2, unmet | ss_cold | extracted array |
-| hold_mismatch | hold | 10 samples, 1 ms static high and low | at most 10% of VDDH | 0.00076% | ff_hot | extracted array |
+| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 13.32 ns | ss_cold | extracted array |
+| delay_floor_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 28.2 to 39.8 ns, unmet | ss_cold | extracted array |
+| hold_mismatch | hold | 10 samples, 1 ms static high and low | at most 10% of VDDH | 0.00068% | ff_hot | extracted array |
 | rewake_stress | rewake | collapse and re-wake at VDDL 1.0 V, inputs high to low | at most 1.65 V | 1.45 V | tt | extracted array |
 | divider_lag | divider_step | VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.066 us | ff_hot | schematic |
-| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.36% | ss_cold | schematic |
-| vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 2.41% | ss_cold | schematic |
-| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 103.2 nA | ff_hot | extracted array |
+| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.39% | ss_cold | schematic |
+| vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 2.44% | ss_cold | schematic |
+| in_load | in_load | charge that one IN draws over a VDDL swing, divided by VDDL | at most 5 fF | 3.97 (ss_cold), 4.73 (tt), 6.30 fF (ff_hot), unmet at ff_hot | all three | extracted array |
+| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 98.5 nA | ff_hot | extracted array |
+| op_converge | op | DC solves of the bank, codes 0x00, 0xFF, 0x55, 0xA5, 0 to 60 fF on each IN | 0 failed solves | 0 of 28 | all three | extracted array |
 | model_edges | model | characterisation edges at 10 MHz, VDDL 0.45 to 1.0 V, two temperatures, that did not switch | 0 edges | 0 | all three | extracted array |
-| model_delay_spec | model | the model's own delay at VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 10.79 ns | ss_cold | model |
-| model_energy | model | the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V | at most 150 fJ | 102.0 fJ | tt | model |
+| model_delay_spec | model | the model's own delay at VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 9.94 ns | ss_cold | model |
+| model_energy | model | the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V | at most 150 fJ | 102.3 fJ | tt | model |
 
-In delay_keeper_mismatch two samples gave no figure. In one of them an output stayed high after its first falling input, because MN1 lost to the keeper. The other did not fall within the 79 ns left after its last edge. The row stands open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN. signoff/shifter_array.toml gives SIGNOFF PASS.
+Two rows stand open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN: delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), and in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V. signoff/shifter_array.toml gives SIGNOFF PASS.
 
-The crossed corners outside CI (`make crossings`, doc/design_notes.md) meet every row but one check that is stricter than the specification: at ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 31.2 ns against 25 ns. It is listed in signoff/pending. At the delay row's own supplies that crossing gives 11.6 ns.
+The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) meet every row but two checks. At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies). At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed in 21 of 28 cases: ngspice's gmin stepping pulls the detector's divider tap across its trip and cannot follow the detector's decision from there. Both are listed in signoff/pending. Until that is fixed, a bench at that corner can start its supplies from 0 V in a transient, as the supply and system benches do, so that it does not depend on the bank's DC solve.
 
 ## Layout
 
-The shifter array is drawn by layout/shifter_array.py (`make layout`, into build/gds/) from the kit's PCells, with plain boxes for wires and taps. One slice, 11.7 x 11.6 um, is placed eight times at one pitch in the same orientation. INV_L1's PMOS and MP1 sit in a VDDL NWell along the bottom over the VDDL rail. Two NMOS rows lie on either side of the VSS rail, and the VDDH PMOS row, the VDDH rail and the two 10 um keeper loads are above them. The VDDL and VDDH wells are 4.9 um apart (the kit asks 1.8 um), and the substrate is tapped on VSS only. The cap_cmim lies over the NMOS rows with its bottom plate on CM, and its top plate (CP) leaves in TopMetal1. The eight capacitors stand in one row at the slice pitch, and a dummy capacitor with both plates on VSS stands one pitch beyond each end, with the rails and wells carried through, so every slice sees the same surroundings.
+The shifter array is drawn by layout/shifter_array.py (`make layout`, into build/gds/) from the kit's PCells, with plain boxes for wires and taps. One slice, 11.7 x 11.6 um, is placed eight times at one pitch in the same orientation. INV_L1's PMOS, MP1 and the always-off PMOS that leaks CM to VDDL sit in a VDDL NWell along the bottom over the VDDL rail. IN comes down in Metal2 to the right of the B track, and B leaves INV_L1's PMOS on the side away from the IN pad and crosses over the first NMOS row to the drain that INV_L1's NMOS shares with MN3, so no B wire crosses IN (0.18 fF between them after extraction). Two NMOS rows lie on either side of the VSS rail, and the VDDH PMOS row, the VDDH rail and the two 10 um keeper loads are above them. The VDDL and VDDH wells are 4.9 um apart (the kit asks 1.8 um), and the substrate is tapped on VSS only. The cap_cmim lies over the NMOS rows with its bottom plate on CM, and its top plate (CP) leaves in TopMetal1. The eight capacitors stand in one row at the slice pitch, and a dummy capacitor with both plates on VSS stands one pitch beyond each end, with the rails and wells carried through, so every slice sees the same surroundings.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 1272.4 um2, of which the end columns take about 185 um2 | `signoff run signoff/shifter_array.toml` |
+| area | 1266.6 um2 (109.0 x 11.62 um), of which the end columns take about 179 um2 | `signoff run signoff/shifter_array.toml` in the CI run of commit fb6b15c |
 | DRC (kit's KLayout deck) | 0 errors | same |
 | LVS (Magic and netgen) | match, the two dummies dropped as shorted | same |
-| LVS (kit's KLayout deck, `make lvs`) | "Netlists match", status PASS | `make lvs`, 2026-12-22 |
-| delay, extracted | 4.22 ns (tt), 11.86 ns (ss_cold), 2.29 ns (ff_hot) | `signoff run signoff/shifter_array.toml` |
-| bit spread at tt | 0.112 ns (4.092 to 4.204 ns) | `signoff run signoff/flusi.toml`, delay at tt |
+| LVS (kit's KLayout deck, `make lvs`) | "Netlists match", status PASS | `make lvs` on 2026-12-22 at commit fb6b15c |
+| delay, extracted | 4.05 ns (tt), 10.47 ns (ss_cold), 2.29 ns (ff_hot) | same |
+| bit spread at tt | 0.041 ns (3.998 to 4.040 ns) | `signoff run signoff/flusi.toml` in the same CI run, delay at tt |
 
-Bit 3, which the delay bench starts from the drifted state of a long low, is the slowest bit. The other seven lie within 0.021 ns of each other. doc/shifter_array.png shows the array (`make layout-png`).
+Bit 3, which the delay bench starts from the drifted state of a long low, is the slowest bit. The other seven lie within 0.015 ns of each other. doc/shifter_array.png shows the array (`make layout-png`).
 
 ## Ports
 
@@ -82,7 +84,7 @@ The top level is `flusi_bank` (cells/flusi_bank.spice), with this port order: `I
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| IN0..IN7 | input | VDDL | data from the core, each driven by a VDDL inverter |
+| IN0..IN7 | input | VDDL | data from the core, each driven by a VDDL inverter; the load is INV_L1's and MN3's gates and wiring, 3.97 fF at ss_cold (VDDL 0.45 V), 4.73 fF at tt (0.5 V) and 6.30 fF at ff_hot (1.0 V) (row in_load) |
 | OUT0..OUT7 | output | VDDH | shifted data, low while isolated |
 | STBY | input | VDDH | standby from the always-on controller, high forces every output low |
 | VREF | input | 0.200 V | reference from the always-on domain, gate load only |
@@ -116,7 +118,7 @@ The project needs:
 - `signoff`, the sign-off command installed on the machine. It runs the benches at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT.
 - OpenVAF, which compiles the Verilog-A model (`make model`).
-- Python 3 with numpy, and pytest for the tests. The datasheet plots also need matplotlib, which CI does not install because it does not make them.
+- Python 3 with numpy, and pytest for the tests. The datasheet plots (`make datasheet`) also need matplotlib, which CI does not install because it does not make them.
 - A Python with the klayout module ($PYTHON_EXE, else python3) for the layout script, its picture and the kit's KLayout LVS. signoff brings KLayout's DRC, Magic and netgen itself.
 
 ## Use
@@ -128,10 +130,10 @@ The project needs:
 | `make layout` | draws the shifter array into build/gds/shifter_array.gds; `make check` does this first |
 | `make lvs` | the kit's own KLayout LVS on the drawn array, in build/lvs/ |
 | `make layout-png` | doc/shifter_array.png from the GDS |
-| `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, outside CI, logged to build/crossings.log |
+| `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, the yield bench with 20 mismatch samples at the three cold crossings and the hold with 10 at fs, 85 C, outside CI, logged to build/crossings.log; CROSSINGS_JOBS (default 3) sets the ngspice runs at a time |
+| `make toggle` | the highest input toggle rate at which every bit follows, at VDDL 0.45 and 0.5 V on the three cold crossings, outside CI, into build/toggle/toggle.md; TOGGLE_SAMPLES (default 6) sets the samples a corner |
 | `make model` | compiles model/flusi_bank.va into build/model/flusi_bank.osdi; `make check` does this first |
 | `make long` | fits the model at tt and runs it through a 10 s standby, a VDDL parked at the detector's trips and a VDDH power-up with VDDL absent for 1 s; the figures go into doc/design_notes.md |
-| `make area` | prints the area estimate of every cell |
 | `make datasheet` | the datasheet's plots in doc/ from the sign-off run in build/signoff/flusi and the model |
 | `make sweeps` | drain current against channel length at the slow and fast corners |
 | `make patterns` | writes the pseudo-random stimuli into tests/cases/ again |
@@ -139,7 +141,7 @@ The project needs:
 
 signoff/pending lists everything that is not met or not built yet.
 
-The whole of CI (`.ci/run`, which ends in `make check`) took 23 minutes 24 seconds on 8 cores (161 CPU-minutes) on 2026-12-22 at commit bbd0c72, in a fresh clone with an empty HOME, and gave the figures of the Results tables. The longest bench, pattern, takes 4 minutes 43 seconds at ss_cold on the extracted array (`signoff sim signoff/flusi.toml pattern --corner ss_cold`), and the model bench about 3.5 minutes a corner with two ngspice runs at a time, within the sign-off's default 30-minute time-out and the 10 minutes that we allow a bench.
+The whole of CI (`.ci/run`, which ends in `make check`) took 37 minutes 58 seconds on 8 cores on 2026-12-22 at commit fb6b15c, in a fresh clone with an empty HOME, and gave the figures of the Results tables: 28.5 minutes for the rows of signoff/flusi.toml, 8.1 minutes for its three planted faults and under 2 minutes for signoff/shifter_array.toml. That is over the 30 minutes that CI aims at (signoff/pending, ci_time). Under the full load of that run the longest benches were energy at tt (11.3 minutes) and pattern at ss_cold (11.0 minutes); the model bench fits three corners with two ngspice runs each at a time.
 
 ## Planted faults
 
@@ -148,5 +150,6 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Slip | Caught by |
 |---|---|---|
 | half_capacitor | bit 5's coupling capacitor drawn at 3 x 1.5 um | LVS of signoff/shifter_array.toml (area 4.5 against 9 um2) |
-| standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (26.9 uA against 300 nA at ff_hot in the CI run) |
-| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: in the CI run the model bench found 96 characterisation edges at ss_cold whose output did not follow, so it could not fit the model; tt failed too and ff_hot passed |
+| standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (30.5 uA against 300 nA at ff_hot in the CI run) |
+| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: in the CI run the model bench found 96 characterisation edges at ss_cold whose output did not follow, so it could not fit the model there; tt and ff_hot passed |
+| clamp_crowbar | the PMOS of the PRE_N buffer's first inverter in iso_clamp gated from VSS instead of VDDL_OK, so it fights its NMOS while VDDL is present; the bank still works | row model_energy of signoff/flusi.toml: the model's own energy at tt was 913.1 fJ against 150 fJ in the CI run, with the model fitted |

@@ -15,7 +15,7 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | INV_L1 PMOS | most current per gate area (0.8/0.18 um) | 0.7/0.3 um | At ss, 0 C and VDDL 0.45 V a falling IN waits for the tail of the core's edge before INV_L1 turns B around. The longer PMOS has a lower threshold at ss, 0 C, so B turns earlier. It took 1.5 ns off the mean delay there, for 0.07 um2 more gate on IN. |
 | MN3 | minimum width | 0.2/0.5 um | Starts the mirror sooner on a rising IN. A wider device costs more on the falling IN through the load on IN than it gains. |
 | IN and B wiring | not given | INV_L1's PMOS has its drain on the side away from the IN pad, IN comes down in Metal2 to the right of the B track, and B crosses over row B1 to the terminal that XMNI (drain) and XMN3 (source) share | The wire capacitance between IN and B counts twice against the core's inverter, because the two move in opposite directions. It fell from 0.54 to 0.18 fF, and with the sizes above the extracted delay at ss, 0 C, VDDL 0.45 V, VDDH 1.32 V fell from 31.1 to 26.5 ns nominal, and from 31.7 to 39.5 ns in eight samples (two gave no value) to 27.9 to 38.8 ns in all ten. Row delay_floor_mismatch (25 ns) stays unmet and listed. |
-| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway. It carries current only where something else holds CM low: while the bank is clamped with VDDL present and an input low (CP and CM shorted and held at 0 V by MN1), and in standby through the plate short's own leakage, each under 0.6 nA a slice at ff, 85 C. CM drifts up faster after a falling input: at ff, 85 C and VDDL 0.5 V it reaches 90% of VDDL 15 us after the edge, where it had not in 60 us before (single-slice scratch runs). The rising edge after such a drift is the one that the delay bench starts bit 3 from. |
+| CM leak to VDDL | none | an always-off PMOS (0.15/0.13 um, gate and source on VDDL) from VDDL to CM | While the input is low, MP1 and the plate short are off and CM was held by about 0.04 pS of leakage. The bank's DC solve failed its last gmin step there at ss, 0 C in 10 of 20 cases. The device gives CM a leakage path to VDDL, where CM settles after a long low anyway. It carries current only where something else holds CM low: while the bank is clamped with VDDL present and an input low (CP and CM shorted and held at 0 V by MN1), and in standby through the plate short's own leakage, each under 0.6 nA a slice at ff, 85 C. CM drifts up faster after a falling input: at ff, 85 C and VDDL 0.5 V it reaches 90% of VDDL 15 us after the edge, where it had not in 60 us before (single-slice scratch runs). The rising edge after such a drift is the one that the delay bench starts bit 3 from. With the device, row delay_floor_mismatch gave 28.2 to 39.8 ns in the CI run of commit fb6b15c, against 27.9 to 38.8 ns without it. |
 
 ## Detector and bias
 

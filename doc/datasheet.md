@@ -21,7 +21,7 @@ The top level is the subcircuit `flusi_bank` in cells/flusi_bank.spice. The Veri
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| IN0 to IN7 | input | VDDL | data from the core, each driven by a VDDL inverter, with the gate load of INV_L1 and MN3 only |
+| IN0 to IN7 | input | VDDL | data from the core, each driven by a VDDL inverter; the load is the gates of INV_L1 and MN3 and their wiring, 3.97 fF at ss_cold (VDDL 0.45 V), 4.73 fF at tt (0.5 V) and 6.30 fF at ff_hot (1.0 V) (row in_load) |
 | OUT0 to OUT7 | output | VDDH | shifted data, not inverted, low while isolated |
 | STBY | input | VDDH | standby from the always-on controller, high forces every output low |
 | VREF | input | 0.200 V | reference from the always-on domain, gate load only |
@@ -39,11 +39,15 @@ The top level is the subcircuit `flusi_bank` in cells/flusi_bank.spice. The Veri
 | Temperature | 0 | 27 | 85 | C |
 | VREF | | 0.200 | | V |
 | Output load (per bit) | | 20 fF and one sg13g2_buf_1 | | |
-| Input toggle rate | | | 10 | MHz |
+| Input toggle rate, VDDL 0.45 V | | | 5 | MHz |
+| Input toggle rate, VDDL 0.5 V | | | 8 | MHz |
+| Input toggle rate, VDDL 0.6 to 1.0 V, nominal devices | | | 10 | MHz |
 
 The characterisation drives each input from an sg13g2_inv_1 on VDDL and feeds VREF through 10 kOhm.
 
-One corner of these ranges is not covered: at slow silicon and 0 C with VDDL 0.45 V and VDDH 1.32 V a bit can fail to fall under mismatch (Not met or not built).
+The toggle rates are the highest at which every bit followed every edge, on the extracted array driven by sg13g2_inv_1, with 20 mismatch samples at each of ss, sf and fs, 0 C, VDDH 1.32 V (`make toggle TOGGLE_SAMPLES=20` on 2026-12-22 at commit 290861f; design notes, Toggle rate). At VDDL 0.45 V one bit lost two edges at 6.4 MHz. At 0.5 V, 16 MHz followed at ss and sf, but the search stopped on a simulator failure in one sf sample before it reached fs, so this datasheet gives the 8 MHz that every corner and sample followed. Above 0.5 V the toggle search has not been run. There the model bench's characterisation of the CI run named under Electrical characteristics toggles all eight bits at 10 MHz at VDDL 0.6, 0.8 and 1.0 V at tt, ss_cold and ff_hot and two temperatures each, with nominal devices only, and every output followed (row model_edges), which is what the last row of the table rests on.
+
+Two rows are not met inside these ranges (Not met or not built). At slow silicon and 0 C with VDDL 0.45 V the delay under mismatch is up to 39.8 ns against 25 ns, set by the falling input, and every bit still follows its input there at the rates above. At VDDL 1.0 V and ff, 85 C each input loads the core with 6.3 fF against 5 fF.
 
 Between the detector's falling trip (0.31 to 0.36 V over the corners and mismatch samples) and 0.45 V, VDDL_OK can still be high, but the bits are not characterised there and may not follow their inputs. The core must keep VDDL at 0.45 V or more while it drives the inputs, or assert STBY.
 
@@ -68,7 +72,7 @@ STBY may be asserted and released at any time while VDDH is up. The outputs foll
 
 ### Which path moves CP
 
-CP is the top plate of the coupling capacitor and the gate of MP2 and of the standby switch. CM is the bottom plate and the gate of MN2. The figures below are for bit 0 at 10 MHz, VDDL 0.5 V, on the schematic (design notes, "CP on each edge").
+CP is the top plate of the coupling capacitor and the gate of MP2 and of the standby switch. CM is the bottom plate and the gate of MN2. The figures below are for bit 0 at 10 MHz, VDDL 0.5 V, on the schematic (design notes, "CP on each edge"). They come from runs made before the input-path change, with C at 13.5 fF rather than 9.4 fF, and were not repeated after it, so they show how the paths share the work rather than the figures of the bank as built.
 
 On a rising input the capacitor does most of the lift and the mirror finishes it. B falls, and MP1 takes CM from about -0.26 V up to VDDL, 90% of the way 2.2 ns after IN crosses VDDL/2 at tt. C carries CP up with CM. At the same time MN3, whose source returns to B, and MN4 (gate D, still high) turn the mirror MP3/MP4 on, and MP4 adds its current. When D crosses VDDH/2, CP stands at 0.89 V at tt (about 0.58 V through C and 0.31 V from MP4) and at 0.97 V at ss_cold with VDDH 1.08 V (0.65 V and 0.30 V). D low turns MN4 off and the mirror stops. From then on only the keeper, switched on by D, lifts CP, and at 10 MHz CP ends the half-cycle about 0.14 V below VDDH at tt.
 
@@ -78,54 +82,56 @@ MP2 and the pull-down conduct together while CP passes through the middle of its
 
 ## Electrical characteristics
 
-Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, with the input drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). Both ran in the CI run of commit bbd0c72 on 2026-12-22 (`.ci/run` in a fresh clone), which gave SIGNOFF PASS for the array and SIGNOFF OPEN for the bank, with delay_keeper_mismatch the one open row. Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
+Every row of the specification and every row that the project added, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, with the input drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). Both ran in the CI run of commit fb6b15c on 2026-12-22 (`.ci/run` in a fresh clone), which gave SIGNOFF PASS for the array and SIGNOFF OPEN for the bank, with delay_floor_mismatch and in_load the open rows. Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them.
 
-The Source column says what was simulated. "Extracted array" means the shifter array from its extracted layout (Magic, capacitance only) with bias_ref, vddl_detector and iso_clamp on their schematics, which are not drawn. signoff's own table labels such rows "schematic", because part of the netlist is. The Condition column is each row's own description from the sign-off configuration, so where it says schematic, the Source column gives what the run simulated. delay_keeper_mismatch has no value in the table because two of its samples gave none. Its figures are under Not met or not built. "Model" means the Verilog-A model, fitted at the same corner to block simulations of the extracted array and the schematic blocks.
+The Source column says what was simulated. "Extracted array" means the shifter array from its extracted layout (Magic, capacitance only) with bias_ref, vddl_detector and iso_clamp on their schematics, which are not drawn. signoff's own table labels such rows "schematic", because part of the netlist is. The Condition column is each row's own description from the sign-off configuration, so where it says schematic, the Source column gives what the run simulated. "Model" means the Verilog-A model, fitted at the same corner to block simulations of the extracted array and the schematic blocks.
 
 <!-- electrical table: generated by scripts/datasheet_table.py, do not edit -->
 | Row | Condition | Limit | Min | Typ | Max | Values | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| delay (array) | mean of rise and fall from IN to OUT, worst bit of the extracted array, including a first rising edge after a long low, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 2.293 | 4.218 | 11.86 | 3 | extracted layout | met |
+| delay (array) | mean of rise and fall from IN to OUT, worst bit of the extracted array, including a first rising edge after a long low, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 2.288 | 4.053 | 10.47 | 3 | extracted layout | met |
 | function_typical | whole sequence on transistors: VDDH power-up with VDDL absent, VDDL ramp and wake, 20 cycles at 2 MHz, standby, VDDL collapse | at most 0 errors | 0 | 0 | 0 | 1 | extracted array | met |
 | function | whole sequence on transistors at every corner | at most 0 errors | 0 | 0 | 0 | 3 | extracted array | met |
 | pattern | 100-cycle pseudo-random pattern at 2 MHz on all eight bits | at most 0 errors | 0 | 0 | 0 | 3 | extracted array | met |
-| delay | mean of rise and fall from IN at 50% of VDDL to OUT at 50% of VDDH, worst bit, including a first rising edge after a long low, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 2.292 | 4.204 | 11.74 | 3 | extracted array | met |
-| delay_low_vddl | mean of rise and fall from IN to OUT, worst bit, VDDL 0.40 V, schematic | at most 60 ns | 12.97 | 12.97 | 12.97 | 1 | extracted array | stretch |
-| energy | per bit per input cycle at 10 MHz, from the bank's VDDH and VDDL, input drivers and load buffers excluded, schematic | at most 150 fJ | 102 | 102 | 102 | 1 | extracted array | met |
-| standby_current | whole bank from its VDDH and VDDL after CM has settled, inputs low, STBY high, VDDL 0.5 V, input drivers excluded | at most 300 nA | 176.6 | - | 176.6 | 1 | extracted array | met |
+| delay | mean of rise and fall from IN at 50% of VDDL to OUT at 50% of VDDH, worst bit, including a first rising edge after a long low, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 2.287 | 4.04 | 10.34 | 3 | extracted array | met |
+| delay_low_vddl | mean of rise and fall from IN to OUT, worst bit, VDDL 0.40 V, schematic | at most 60 ns | 12.13 | 12.13 | 12.13 | 1 | extracted array | stretch |
+| energy | per bit per input cycle at 10 MHz, from the bank's VDDH and VDDL, input drivers and load buffers excluded, schematic | at most 150 fJ | 102.4 | 102.4 | 102.4 | 1 | extracted array | met |
+| standby_current | whole bank from its VDDH and VDDL after CM has settled, inputs low, STBY high, VDDL 0.5 V, input drivers excluded | at most 300 nA | 176.8 | - | 176.8 | 1 | extracted array | met |
 | hold | largest output excursion from its level, each input static high and static low for 1 ms | at most 10 % of VDDH | 0.0004545 | - | 0.0004545 | 1 | extracted array | met |
 | wake | VDDL 0 to 0.5 V in 1 us, mixed static inputs: time from VDDL at 90% until every output is correct, zero if already correct | at most 2 us | 0.31 | 0.31 | 0.31 | 3 | extracted array | met |
-| glitch | largest output glitch during the VDDL ramp and a 1 us VDDL collapse | at most 10 % of VDDH | 1.475 | 1.827 | 2.563 | 3 | extracted array | met |
+| glitch | largest output glitch during the VDDL ramp and a 1 us VDDL collapse | at most 10 % of VDDH | 1.47 | 1.829 | 2.567 | 3 | extracted array | met |
 | power_on | start-up of the self-biased detector: VDDH ramps in 1 us and in 100 us with VDDL present; worse time from VDDH at 90% until every output is correct, zero if already correct | at most 20 us | 14 | 14.85 | 15.84 | 3 | extracted array | met |
 | detector_rise | rising trip of VDDL, untrimmed, quasi-static | 0.3 to 0.43 V | 0.359 | 0.3643 | 0.3741 | 3 | schematic | met |
 | detector_fall | rising trip minus falling trip: the falling trip lies below the rising one | at least 1 mV | 32.16 | 32.22 | 32.62 | 3 | schematic | met |
 | detector_rise_mismatch | rising trip, fixed-seed mismatch | 0.3 to 0.43 V | 0.3443 | - | 0.3899 | 90 | schematic | met |
-| detector_fall_mismatch | falling trip below the rising one, fixed-seed mismatch | at least 1 mV | 30.44 | - | 35.45 | 90 | schematic | met |
-| model_delay | Verilog-A delay against the transistors at VDDL 0.5 V, parameters from block simulations at the same corner | at most 15 % | 0.2589 | 0.2589 | 3.763 | 3 | model against extracted array | met |
-| model_edges | edges of the model's characterisation, eight bits at 10 MHz at VDDL 0.45 to 1.0 V and two temperatures, whose output did not follow within the 50 ns half period; the model is fitted only when every edge switched | at most 0 edges | 0 | 0 | 0 | 3 | extracted array | met |
-| model_delay_spec | the Verilog-A model's own delay, mean of rise and fall, at VDDL 0.5 V and VDDH 1.08 V at the corner's temperature | at most 25 ns | 2.032 | 3.702 | 10.79 | 3 | model | met |
-| model_energy | the Verilog-A model's own energy per bit per cycle at 10 MHz, VDDL 0.5 V, VDDH 1.2 V, whole bank | at most 150 fJ | 102 | 102 | 102 | 1 | model | met |
-| delay_mismatch | delay row with fixed-seed mismatch on every slice; INV_L1, MN1 and the mirror run below threshold at VDDL 0.5 V, so the slowest bit sets the figure | at most 25 ns | 11.57 | - | 14.08 | 10 | extracted array | met |
-| delay_keeper_mismatch | delay with fixed-seed mismatch while MN1, at VDDL 0.45 V, pulls CP down against the keeper at VDDH 1.32 V; a lost fight leaves an output stuck high | at most 25 ns | - | - | - | none | extracted array | open |
-| rewake_stress | VDDL collapse from 1.0 V in 1 us and a quick re-wake with inputs changed from high to low, largest voltage across any terminal pair of the slice that held a high input | at most 1.65 V | 1.425 | 1.454 | 1.454 | 3 | extracted array | met |
-| hold_mismatch | hold row with fixed-seed mismatch on every slice; with an input held high only the keeper (about 14 nA at 20 mV of droop) holds CP against MN1's leakage, and the two are within a factor of two | at most 10 % of VDDH | 0.0004545 | - | 0.0007576 | 10 | extracted array | met |
-| divider_lag | delay of the divider tap behind its ratio of VDDL at the 0.365 V trip, VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.03415 | 0.04869 | 0.06592 | 3 | schematic | met |
-| vref_late | highest VDDL_OK with VDDL at 0 V while VDDH ramps in 1 us and VREF arrives 30 us later | at most 10 % of VDDH | 0.7903 | - | 2.364 | 30 | schematic | met |
-| vref_late_partial_vddl | highest VDDL_OK with VDDL parked at 0.1 V and at 0.25 V, between the detector's floor and its trip window, while VDDH ramps in 1 us and VREF arrives 30 us later | at most 10 % of VDDH | 0.8005 | - | 2.412 | 30 | schematic | met |
-| clamped_current | shifter array from its VDDH and VDDL while ISO is high and PRE_N low, VDDL present at 1.0 V and every input high; the mirror must not run into the shorted plates | at most 300 nA | 103.2 | - | 103.2 | 1 | extracted array | met |
+| detector_fall_mismatch | falling trip below the rising one, fixed-seed mismatch | at least 1 mV | 30.44 | - | 35.44 | 90 | schematic | met |
+| model_delay | Verilog-A delay against the transistors at VDDL 0.5 V, parameters from block simulations at the same corner | at most 15 % | 0.1997 | 0.1997 | 3.88 | 3 | model against extracted array | met |
+| model_edges | edges of the model's characterisation, eight bits at 10 MHz at VDDL 0.45 to 1.0 V and two temperatures, whose output did not cross before the input's next edge (50 ns half period); the model is fitted only when every edge switched | at most 0 edges | 0 | 0 | 0 | 3 | extracted array | met |
+| model_delay_spec | the Verilog-A model's own delay, mean of rise and fall, at VDDL 0.5 V and VDDH 1.08 V at the corner's temperature | at most 25 ns | 2.104 | 3.727 | 9.941 | 3 | model | met |
+| model_energy | the Verilog-A model's own energy per bit per cycle at 10 MHz, VDDL 0.5 V, VDDH 1.2 V, whole bank | at most 150 fJ | 102.3 | 102.3 | 102.3 | 1 | model | met |
+| delay_mismatch | delay row with fixed-seed mismatch on every slice; INV_L1, MN1 and the mirror run below threshold at VDDL 0.5 V, so the slowest bit sets the figure | at most 25 ns | 10.89 | - | 13.32 | 10 | extracted array | met |
+| delay_floor_mismatch | delay with fixed-seed mismatch at the bottom of VDDL (0.45 V) and the top of VDDH (1.32 V); every device on the input path, the core's own inverter included, runs below threshold | at most 25 ns | 28.24 | - | 39.85 | 10 | extracted array | open |
+| rewake_stress | VDDL collapse from 1.0 V in 1 us and a quick re-wake with inputs changed from high to low, largest voltage across any terminal pair of the slice that held a high input | at most 1.65 V | 1.424 | 1.454 | 1.454 | 3 | extracted array | met |
+| hold_mismatch | hold row with fixed-seed mismatch on every slice; with an input held high only the keeper (about 14 nA at 20 mV of droop) holds CP against MN1's leakage, and the two are within a factor of two | at most 10 % of VDDH | 0.0004545 | - | 0.0006818 | 10 | extracted array | met |
+| divider_lag | delay of the divider tap behind its ratio of VDDL at the 0.365 V trip, VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.03417 | 0.0487 | 0.06592 | 3 | schematic | met |
+| vref_late | highest VDDL_OK with VDDL at 0 V while VDDH ramps in 1 us and VREF arrives 30 us later | at most 10 % of VDDH | 0.7932 | - | 2.392 | 30 | schematic | met |
+| vref_late_partial_vddl | highest VDDL_OK with VDDL parked at 0.1 V and at 0.25 V, between the detector's floor and its trip window, while VDDH ramps in 1 us and VREF arrives 30 us later | at most 10 % of VDDH | 0.8037 | - | 2.441 | 30 | schematic | met |
+| in_load | charge that IN of one bit draws over a full VDDL swing, divided by VDDL, the larger of rise and fall; each added fF costs about 2 ns of delay at ss, 0 C, VDDL 0.45 V | at most 5 fF | 3.966 | 4.731 | 6.301 | 3 | extracted array | open |
+| clamped_current | shifter array from its VDDH and VDDL while ISO is high and PRE_N low, VDDL present at 1.0 V and every input high; the mirror must not run into the shorted plates | at most 300 nA | 98.53 | - | 98.53 | 1 | extracted array | met |
+| op_converge | DC solves of the whole bank under the sign-off options, codes 0x00, 0xFF, 0x55 and 0xA5 with 0 to 60 fF from each IN to VSS; a solve fails when ngspice gives up, falls back to its transient operating point, or leaves VDDL_OK, an input or an output off the rail that the code asks for | at most 0 solves | 0 | 0 | 0 | 3 | extracted array | met |
 <!-- end of electrical table -->
 
 ## Typical curves
 
-The plots are made by `make datasheet` (scripts/datasheet_plots.py) from the sign-off run named above and from the model with the parameters that run fitted. Transistor figures come from the extracted array, detector trips from the schematic.
+The plots are made by `make datasheet` (scripts/datasheet_plots.py) from the sign-off run named above and from the model with the parameters that run fitted; these were made from the CI run of commit fb6b15c (`python3 scripts/datasheet_plots.py` on its build folder). Transistor figures come from the extracted array, detector trips from the schematic.
 
 ![Mean delay against VDDL at the three corners, transistors and model](delay_vddl.png)
 
-The delay falls steeply below about 0.6 V, where INV_L1, MN1 and the mirror leave subthreshold. The model's curve passes within 1% of every transistor point at tt and ff_hot. At ss_cold it is 3.8% above the transistors at 0.5 V, which the fit does not use, and 6.2% below them at 0.45 V, where the falling output comes 34 ns after its input and the model's lags no longer settle within the 50 ns half period.
+The delay falls steeply below about 0.6 V, where INV_L1, MN1 and the mirror leave subthreshold. The model's curve passes within 1.4% of every transistor point at tt and within 1.6% at ff_hot. At ss_cold it is 3.9% above the transistors at 0.5 V, which the fit does not use, and 4.5% below them at 0.45 V (23.9 against 25.0 ns).
 
 ![Energy per bit per cycle at 10 MHz against VDDL](energy_vddl.png)
 
-The energy is the whole bank's per bit per cycle, with the shared blocks' quiescent current spread over the eight bits. At ff_hot it is highest at the lowest VDDL and lowest near 0.8 V. We have not split that curve into its parts. The model's charge per edge is a parabola in VDDL and passes within 4% of the transistor points.
+The energy is the whole bank's per bit per cycle, with the shared blocks' quiescent current spread over the eight bits. At ff_hot it is highest at the lowest VDDL and lowest between 0.6 and 0.8 V. We have not split that curve into its parts. The model's charge per edge is a parabola in VDDL and passes within 3% of the transistor points.
 
 ![Detector trips over 30 mismatch samples at each corner](detector_trips.png)
 
@@ -160,9 +166,9 @@ The model bench (`signoff sim signoff/flusi.toml model`, scripts/model_bench.py)
 <!-- model table: generated by scripts/datasheet_table.py, do not edit -->
 | Corner | VDDH, temperature | Delay at VDDL 0.5 V, transistors / model (ns) | Error | Energy at VDDL 0.5 V, transistors / model (fJ) | Error | Worst error at a fitted point | Delay at VDDL 0.5 V, VDDH 1.08 V, transistors / model (ns) | Error | Model energy, VDDL 0.5 V, VDDH 1.2 V (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 C | 3.585 / 3.594 | 0.26% | 102.1 / 102.0 | 0.10% | 1.24% | 3.634 / 3.702 | 1.87% | 102.0 |
-| ss_cold | 1.08 V, 0 C | 10.396 / 10.787 | 3.76% | 81.6 / 78.3 | 4.09% | 6.19% | 10.396 / 10.787 | 3.76% | 99.4 |
-| ff_hot | 1.32 V, 85 C | 1.908 / 1.923 | 0.77% | 154.7 / 157.9 | 2.03% | 1.55% | 1.970 / 2.032 | 3.18% | 122.3 |
+| tt | 1.2 V, 27 C | 3.625 / 3.633 | 0.20% | 102.5 / 102.3 | 0.15% | 1.38% | 3.664 / 3.727 | 1.71% | 102.3 |
+| ss_cold | 1.08 V, 0 C | 9.570 / 9.941 | 3.88% | 81.8 / 79.5 | 2.72% | 4.52% | 9.570 / 9.941 | 3.88% | 100.7 |
+| ff_hot | 1.32 V, 85 C | 1.984 / 1.997 | 0.64% | 143.5 / 146.4 | 1.97% | 1.62% | 2.042 / 2.104 | 3.07% | 115.7 |
 <!-- end of model table -->
 
 The detector's block run in the same sign-off run gives these figures, which the model takes as its parameters (schematic bias_ref, vddl_detector and iso_clamp, VREF 0.2 V):
@@ -183,45 +189,52 @@ The trips of this run lie within 5 mV of the detector bench's, whose ramp is slo
 
 ## Changes from the 0.18 um circuit
 
-The shifter is the capacitor-coupled level shifter of the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2, Fig. 2.2), built there in a 0.18 um, 1.8 V process with a MOS capacitor of 880 fF. Flusi moves it to sg13_lv devices at 1.2 V and a 13.5 fF cap_cmim, and changes it where the new process, the wider supply range or the bank around it asked for it.
+The shifter is the capacitor-coupled level shifter of the thesis "Wireless Power Transfer for Combined Sensing and Stimulation in Implantable Biomedical Devices" (chapter 2, Fig. 2.2), built there in a 0.18 um, 1.8 V process with a MOS capacitor of 880 fF. Flusi moves it to sg13_lv devices at 1.2 V and a 9.4 fF cap_cmim, and changes it where the new process, the wider supply range or the bank around it asked for it.
 
 | Change | Why |
 |---|---|
 | NMOS standby switch in series with MN2, gated by CP | In the original, leakage through MP1 lifts CM to VDDL while the input sits low, turns MN2 on against MP2 and sets a lowest operating frequency (section 2.4 of the thesis). The switch is open exactly while CP is at ground and gets a full VDDH gate drive when it must conduct. |
 | MN3's source on B instead of VSS | B sits at VDDL while the input is low, so MN3 is held at Vgs = -VDDL and the mirror draws no leakage in standby. B falls with a rising input, which is when the mirror must run. |
-| Keeper from VDDH to CP, switched by D | After a rising input CP floats at VDDH with the mirror off, and MN1 leaks it down. The keeper holds it for the 1 ms hold row. It is a small switch in series with two 0.15/10 um devices, so that MN1 wins on a falling input with nominal devices at every corner. Under mismatch at VDDL 0.45 V and VDDH 1.32 V it can lose (Not met or not built). |
+| Keeper from VDDH to CP, switched by D | After a rising input CP floats at VDDH with the mirror off, and MN1 leaks it down. The keeper holds it for the 1 ms hold row. It is a small switch in series with two 0.15/10 um devices, so that MN1 overcomes it on a falling input at every corner and in every mismatch sample run. It does not set the delay: at ss, 0 C and VDDL 0.45 V the falling delay of a single slice was 31.1 ns at VDDH 1.08 V and 31.3 ns at 1.32 V, where the keeper is stronger (design notes, Delay at the bottom of VDDL). |
 | PRE_N devices | While VDDL is absent, a PRE_N switch opens the pull-down, a PMOS holds D high, and a PRE_N switch cuts the mirror. On wake each bit starts from the output-low state and evaluates its static input once. |
 | Plate short | An NMOS between CP and CM shorts the plates while VDDL is absent, so C cannot carry charge through a collapse. Without it a collapse at VDDL 1.0 V with the input high and a quick re-wake with the input low put 1.9 V across MP1. |
 | Mirror cut | The PRE_N switch in series with MN3 and MN4 stops the mirror from driving current into the shorted plates while the bank is clamped with VDDL present (99.5 uA without it at ff, 85 C). |
+| CM leak | An always-off PMOS from VDDL to CM gives CM a DC path while MP1 and the plate short are off, so the bank's DC operating point converges wherever a bench puts it. CM settles at about VDDL after a long low anyway. |
+| Input path | INV_L1's PMOS has a 0.3 um channel, whose lower threshold at ss, 0 C turns B sooner on the slow tail of a falling input, and IN is routed away from B, since the coupling between two nodes that move in opposite directions counts twice against the core's inverter. |
 | NOR output driver | The output stage takes ISO as a second input, so the clamp forces OUT low whatever the core does. |
 | Detector and clamp around the bank | A bank between power domains must isolate while its source domain is off and know when it is back. The detector compares a division of VDDL with VREF, with hysteresis set by a ratio, and iso_clamp makes ISO and PRE_N from its decision and STBY. |
 | Sizes | The kit's lv NMOS has its lowest threshold near L = 0.5 um, so the devices that must conduct with a VDDL gate at ss and 0 C (INV_L1's NMOS, MN1, MN3) are long, and those that must block at ff and 85 C are short or stacked. MP1 is a minimum-size 0.15/0.18 um device, and on a rising input it still takes CM up to VDDL within about 2 ns at tt while the mirror adds its current to CP. |
 
 ## Area
 
-Only the shifter array is drawn. Its area comes from the layout, the others are estimates from the schematics (`make area`, scripts/cell_area.py). An estimate is the sum of the outlines that the kit's PCells draw for each device, times the spacing factor that the drawn array achieved (3.50 on its own device outlines, end columns included).
+Only the shifter array is drawn. Its area comes from the layout, the others are estimates from the schematics (`make area`, scripts/cell_area.py). An estimate is the sum of the outlines that the kit's PCells draw for each device, times the spacing factor that the drawn array achieved (3.77 on its own device outlines, end columns included).
 
 | Cell | Devices | Device outlines (um2) | Area (um2) | Source |
 |---|---|---|---|---|
-| shifter_array | 200 | 363.1 | 1272.4 | drawn, `signoff run signoff/shifter_array.toml` |
-| bias_ref | 32 | 8617.3 | 30198 | estimate |
-| vddl_detector | 119 | 3242.8 | 11364 | estimate |
-| iso_clamp | 14 | 11.9 | 42 | estimate |
-| bank | 365 | 12235 | 42876 | sum |
+| shifter_array | 208 | 335.9 | 1266.6 | drawn, `signoff run signoff/shifter_array.toml` |
+| bias_ref | 32 | 8617.3 | 32497 | estimate |
+| vddl_detector | 119 | 3242.8 | 12229 | estimate |
+| iso_clamp | 14 | 11.9 | 45 | estimate |
+| bank | 373 | 12208 | 46038 | sum |
 
-The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of bias_ref (7879 um2 of outline) and the thirty-six 0.5 x 131 um rhigh bars of the divider (2373 um2). Drawn as folded strings they need about 0.75 um2 per um of bar rather than the array's factor, which brings bias_ref to about 14,400 um2 and vddl_detector to about 6,600 um2, and the bank to about 22,300 um2.
+The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of bias_ref (7879 um2 of outline) and the thirty-six 0.5 x 131 um rhigh bars of the divider (2373 um2). Drawn as folded strings they need about 0.75 um2 per um of bar rather than the array's factor, which brings bias_ref to about 14,600 um2 and vddl_detector to about 6,800 um2, and the bank to about 22,700 um2.
 
 ## Not met or not built
 
-Two items stand open in signoff/pending, the project's list of what is unmet.
+These items stand open in signoff/pending, the project's list of what is unmet.
 
-| Item | Condition | Best figure | Limit | Status |
+| Item | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
-| delay_keeper_mismatch | ss, 0 C, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples, extracted array | 31.7 to 39.5 ns in 8 samples. In one sample an output stayed high after its first falling input, and in another the last falling edge gave no output edge within 79 ns | 25 ns | unmet after three recorded attempts |
-| crossing_delay_ss_cold_bcs | ss, 0 C, res and cap bcs, VDDL 0.45 V, VDDH 1.08 V, nominal devices, extracted array | 31.2 ns | 25 ns, a check beyond the specification | missed outside CI (`make crossings`) |
+| delay_floor_mismatch | ss, 0 C, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples, extracted array | 28.2 to 39.8 ns; every sample gave a value and every bit followed | 25 ns | unmet after three recorded attempts |
+| in_load | load of one IN on the core, ff, 85 C, VDDL 1.0 V | 6.30 fF (3.97 fF at ss, 0 C, VDDL 0.45 V) | 5 fF | unmet at ff_hot |
+| crossing_delay_ss_cold_bcs | ss, 0 C, res and cap bcs, VDDL 0.45 V, VDDH 1.08 V, nominal devices, extracted array | 26.6 ns | 25 ns, a check beyond the specification | missed outside CI (`make crossings`) |
+| crossing_op_ss_cold_wcs | ss, 0 C, res and cap wcs, VDDL 0.45 V, VDDH 1.32 V: DC solve of the bank | 21 of 28 solves failed | none may fail | missed outside CI (`make crossings`) |
+| toggle_rate_vddl_0.5 | highest toggle rate at VDDL 0.5 V | 8 MHz shown, search stopped above it | | not decided |
 
-The first item is a functional failure inside the specification's ranges. At slow silicon and 0 C, with VDDL at its lowest and VDDH at its highest, MN1 pulls CP down against the keeper with a VDDL gate, and under mismatch it can lose, so a bit can stay high after its input falls. Users who need VDDL down to 0.45 V together with VDDH above 1.2 V at low temperature should not rely on the bank there until the keeper against MN1 is redesigned. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 14.1 ns.
+At slow silicon and 0 C with VDDL at its lowest, the falling input is late: the core's own inverter takes IN down slowly, and INV_L1 does not turn B around until IN is close to 0 V. The keeper plays no part, since the delay is the same at VDDH 1.08 V and 1.32 V. Every bit of the 20 samples at each of ss, sf and fs, 0 C followed every edge at 2 MHz, the specification's pattern rate, so the bank works there, only more slowly than the delay row asks. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 13.3 ns.
 
-The second item is stricter than the specification, whose delay condition is VDDL 0.5 V, where the same crossing gives 11.6 ns. Every other crossing of `make crossings` met its rows.
+The in_load limit was set for the bottom of VDDL, where each fF costs the core's inverter time, and there the load is 3.97 fF. At VDDL 1.0 V the gates of INV_L1 and MN3 are in strong inversion and load the core more, where it is also fast.
+
+crossing_delay_ss_cold_bcs is stricter than the specification, whose delay condition is VDDL 0.5 V, where the same crossing gives 10.2 ns. At crossing_op_ss_cold_wcs ngspice's gmin stepping pulls the detector's divider tap across its trip and cannot follow the decision from there. The sign-off corners and the other crossings converged in every case. A bench at that corner can start its supplies from 0 V in a transient, so that it does not depend on the DC solve.
 
 A matching down-shifter bank is later work and is not part of this macro.

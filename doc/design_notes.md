@@ -109,24 +109,26 @@ The sign-off corners put the slow process with the low supplies and the fast one
 | ff_hot_low | ff | 85 | 1.32 | 0.45 | typical |
 | ss_cold_bcs | ss | 0 | 1.08 | 0.45 | bcs |
 | ff_hot_wcs | ff | 85 | 1.32 | 1.0 | wcs |
+| ss_cold_wcs | ss | 0 | 1.32 | 0.45 | wcs |
+| fs_cold | fs | 0 | 1.32 | 0.45 | typical |
 
-The shifter array is shown by delay at every crossing and by hold and clamped at the three hot ones, where MN1 leaks most against the keeper and the clamped mirror conducts most. The detector with its bias is shown by divider_step, detector and vref_late, and the whole bank by supply. Pattern and system were left out, because the short benches already show each block and those two take several minutes a corner.
+The shifter array is shown by delay at the first five crossings and by hold and clamped at the three hot ones, where MN1 leaks most against the keeper and the clamped mirror conducts most. The detector with its bias is shown by divider_step, detector and vref_late, and the whole bank by supply, at the first five. The yield bench runs at the three cold crossings with VDDH 1.32 V (Yield at the bottom of VDDL), and the op bench, the bank's DC solve, at all seven. Pattern and system were left out, because the short benches already show each block and those two take several minutes a corner.
 
-A first run on the schematic, before the array was drawn and the VREF gate added, met every row. Its closest figure was the delay at ss_cold_bcs, 23.8 ns at VDDL 0.45 V. The table is from the second run of `make crossings` on 2026-12-22 (31 runs, 23 minutes on one core), with the shifter array extracted from its layout and the other blocks on the schematic. The delay_row figures come from `signoff sim crossings/flusi.toml delay --corner CORNER --at vdd=1.08 --at vddl=0.5` on the same day and netlists.
+The first run on the schematic, before the array was drawn and the VREF gate added, gave 23.8 ns for the delay at ss_cold_bcs, VDDL 0.45 V. The second, with the array as first drawn, gave 31.2 ns there. The table is from the third, `make crossings CROSSINGS_JOBS=8` on 2026-12-22 at commit 290861f, after the input-path change and the CM leak (48 runs, 77 minutes and 145 CPU-minutes while `make toggle` shared the machine). The shifter array is extracted from its layout and the other blocks are on the schematic. The delay_row figures come from the same runs, which signoff repeats at VDDL 0.5 V and VDDH 1.08 V.
 
 | Corner | Bench | Figures | Rows |
 |---|---|---|---|
-| sf_cold | delay | 12.04 ns (rise 13.54, fall 10.54); at VDDL 0.5 V, VDDH 1.08 V 6.27 ns | delay, delay_row met |
-| fs_hot | delay | 1.18 ns (rise 1.56, fall 0.79); at the row's supplies 3.11 ns | delay, delay_row met |
-| ff_hot_low | delay | 2.95 ns (rise 3.79, fall 2.12); at the row's supplies 2.31 ns | delay, delay_row met |
-| ff_hot_wcs | delay | 0.85 ns (rise 1.13, fall 0.56); at the row's supplies 2.33 ns | delay, delay_row met |
-| ss_cold_bcs | delay | 31.16 ns (rise 27.80, fall 34.51); at the row's supplies 11.58 ns | delay missed at VDDL 0.45 V, delay_row met |
-| fs_hot | hold | 0.00028% of VDDH | hold met |
-| ff_hot_low | hold | 0.00045% of VDDH | hold met |
-| ff_hot_wcs | hold | 0.00045% of VDDH | hold met |
-| fs_hot | clamped | 38.9 nA (12.8 nA from VDDH, 26.1 nA from VDDL) | clamped_current met |
-| ff_hot_low | clamped | 75.0 nA (32.7 nA from VDDH, 42.3 nA from VDDL) | clamped_current met |
-| ff_hot_wcs | clamped | 103.2 nA (32.1 nA from VDDH, 71.0 nA from VDDL) | clamped_current met |
+| sf_cold | delay | 10.81 ns (rise 11.47, fall 10.15); at VDDL 0.5 V, VDDH 1.08 V 5.73 ns | delay, delay_row met |
+| fs_hot | delay | 1.15 ns (rise 1.45, fall 0.86); at the row's supplies 3.11 ns | delay, delay_row met |
+| ff_hot_low | delay | 2.94 ns (rise 3.47, fall 2.40); at the row's supplies 2.30 ns | delay, delay_row met |
+| ff_hot_wcs | delay | 0.83 ns (rise 1.04, fall 0.62); at the row's supplies 2.31 ns | delay, delay_row met |
+| ss_cold_bcs | delay | 26.60 ns (rise 23.93, fall 29.27); at the row's supplies 10.24 ns | delay missed at VDDL 0.45 V, delay_row met |
+| fs_hot | hold | 0.00028% of VDDH; 0.00028 to 0.00046% in ten samples | hold, hold_mismatch met |
+| ff_hot_low | hold | 0.00045% of VDDH; 0.00045 to 0.00068% in ten samples | hold, hold_mismatch met |
+| ff_hot_wcs | hold | 0.00045% of VDDH; 0.00045 to 0.00068% in ten samples | hold, hold_mismatch met |
+| fs_hot | clamped | 38.6 nA (12.8 nA from VDDH, 25.9 nA from VDDL) | clamped_current met |
+| ff_hot_low | clamped | 71.5 nA (32.7 nA from VDDH, 38.8 nA from VDDL) | clamped_current met |
+| ff_hot_wcs | clamped | 98.5 nA (32.1 nA from VDDH, 66.4 nA from VDDL) | clamped_current met |
 | sf_cold | divider_step | lag 0.060 us, decision 0.51 us, clamp 0.80 us | divider_lag met |
 | fs_hot | divider_step | lag 0.018 us, decision 0.42 us, clamp 1.07 us | divider_lag met |
 | ff_hot_low | divider_step | lag 0.056 us, decision 0.59 us, clamp 0.64 us | divider_lag met |
@@ -136,31 +138,47 @@ A first run on the schematic, before the array was drawn and the VREF gate added
 | fs_hot | detector | rise 0.3718 V, fall 0.3393 V, hysteresis 32.5 mV | detector_rise, detector_fall met |
 | ff_hot_low | detector | rise 0.3741 V, fall 0.3412 V, hysteresis 32.9 mV | detector_rise, detector_fall met |
 | ff_hot_wcs | detector | rise 0.3741 V, fall 0.3410 V, hysteresis 33.1 mV | detector_rise, detector_fall met |
-| ss_cold_bcs | detector | rise 0.3591 V, fall 0.3276 V, hysteresis 31.5 mV | detector_rise, detector_fall met |
-| sf_cold | vref_late | VDDL_OK at most 1.80% of VDDH, 1.83% with VDDL partly up | vref_late, vref_late_partial_vddl met |
+| ss_cold_bcs | detector | rise 0.3590 V, fall 0.3276 V, hysteresis 31.5 mV | detector_rise, detector_fall met |
+| sf_cold | vref_late | VDDL_OK at most 1.81% of VDDH, 1.84% with VDDL partly up | vref_late, vref_late_partial_vddl met |
 | fs_hot | vref_late | 1.03%, 1.05% | vref_late, vref_late_partial_vddl met |
 | ff_hot_low | vref_late | 0.82%, 0.83% | vref_late, vref_late_partial_vddl met |
 | ff_hot_wcs | vref_late | 0.77%, 0.78% | vref_late, vref_late_partial_vddl met |
-| ss_cold_bcs | vref_late | 2.57%, 2.62% | vref_late, vref_late_partial_vddl met |
+| ss_cold_bcs | vref_late | 2.64%, 2.69% | vref_late, vref_late_partial_vddl met |
 | sf_cold | supply | wake 0.42 us, glitch 1.83% of VDDH, collapse 0 us | wake, glitch met |
 | fs_hot | supply | wake 0 us, glitch 1.65% of VDDH, collapse 0.07 us | wake, glitch met |
-| ff_hot_low | supply | wake 0.50 us, glitch 1.52% of VDDH, collapse 0 us | wake, glitch met |
+| ff_hot_low | supply | wake 0.50 us, glitch 1.51% of VDDH, collapse 0 us | wake, glitch met |
 | ff_hot_wcs | supply | wake 0 us, glitch 1.52% of VDDH, collapse 0.05 us | wake, glitch met |
-| ss_cold_bcs | supply | wake 0.38 us, glitch 2.53% of VDDH, collapse 0 us | wake, glitch met |
+| ss_cold_bcs | supply | wake 0.38 us, glitch 2.54% of VDDH, collapse 0 us | wake, glitch met |
+| ss_cold_wcs, sf_cold, fs_cold | yield | 0 failed edges in 20 samples each (Yield at the bottom of VDDL, Runs) | yield_edges met |
+| sf_cold, fs_hot, ff_hot_low, ff_hot_wcs, ss_cold_bcs, fs_cold | op | 0 failed solves of 28 each | op_converge met |
+| ss_cold_wcs | op | 21 failed solves of 28: codes 0x00, 0x55 and 0xA5 at every load | op_converge missed |
 
 The decision and clamp times of divider_step and the collapse time of supply have no row and are listed for the record.
 
-One check was missed. At ss_cold_bcs, VDDL 0.45 V, the extracted array's delay is 31.2 ns, set by the falling edge (34.5 ns), against the 25 ns that the crossing applies beyond the specification. The wiring that extraction adds to CP and D (Extracted wiring) costs most where MN1 and MP2 are weakest, so the figure rose from 23.8 ns on the schematic. At the delay row's own supplies the same crossing gives 11.6 ns. The case is listed in signoff/pending as crossing_delay_ss_cold_bcs. The pattern row, which runs at VDDL 0.45 V, needs each edge within its 250 ns half-cycle and is met at ss_cold.
+Two checks were missed. At ss_cold_bcs, VDDL 0.45 V, the extracted array's delay is 26.6 ns, set by the falling edge (29.3 ns), against the 25 ns that the crossing applies beyond the specification. The input-path change brought it down from 31.2 ns. At the delay row's own supplies the same crossing gives 10.2 ns. The case is listed in signoff/pending as crossing_delay_ss_cold_bcs. The pattern row, which runs at VDDL 0.45 V, needs each edge within its 250 ns half-cycle and is met at ss_cold. The bank's DC solve failed at ss_cold_wcs, the only crossing with both the slow process and VDDH 1.32 V. It is listed as crossing_op_ss_cold_wcs, and the next section gives what the runs show.
+
+### DC operating point at the crossings
+
+We repeated code 0x00 without a load from the op bench's deck at ss_cold_wcs with `set ngdebug`, which prints each gmin step (scratch copy of the deck from the crossings run, 2026-12-22). Dynamic gmin stepping went down in steps to 0.84 nS and then stalled: the step shrank to a ratio of 1.00004 between 0.83719 and 0.83725 nS and the last one failed. True gmin stepping failed at once, and source stepping stalled at 0.5% of the supplies. Solves with the conductance held fixed at every node (`.option gshunt`) show what changes there. At 1 nS VDDL_OK was at 32 nV and the divider tap at 0.2195 V, 19.5 mV above VREF, within the comparator's built-in offset of about 20 mV. At 0.6 nS VDDL_OK was at VDDH and the tap at 0.2642 V, the segment shorted. The bias loop ran in both (src at 75 and 72 mV). The added conductance thus pulls the high-impedance divider tap below the comparator's trip, and as it is taken away the tap crosses the trip, so the comparator, the output gates and the hysteresis switch must all change in one Newton step. Code 0xFF stalled at the same place and passed it after about twenty tries, which is why the same deck passes at one corner and fails at the next.
+
+In scratch copies of the deck:
+
+- With the hysteresis switch held open (gate on VSS), code 0x00 converged at ss_cold_wcs.
+- With the node-sets of a converged solve on all the nodes of bias_ref, vddl_detector and iso_clamp, code 0x00 converged. Node-sets on the bias alone, or on the clamp with VDDL_OK, also converged, but on VDDL_OK alone or on the divider and VDDL_OK it did not, so node-sets only move the gamble.
+- A 1 TOhm resistor from each CM to VSS or to VDDL did not help code 0x00.
+- The hysteresis switch driven by a source of about 0.1 nA from VBP, so that the added conductance holds its gate low through the crossing, cut the failures at ss_cold_wcs to 7 of 28 (`signoff sim crossings/flusi.toml op --corner ss_cold_wcs` on the changed copy). Code 0x55 failed the first time and 0xA5 with a source about three times as strong. With the weaker source, 1 TOhm from each CM to VSS or to VDDL did not help code 0x55, and 10 TOhm to VSS did. ngdebug showed the stall at 0.837 nS still there, now without the switch in the loop, and in another case a failure of the last step from 1 pS to none. That step moves the nodes that only leakage holds in the slices whose input is low (CM, the keeper node, the pull-down stack and the mirror nodes) by up to 0.2 V between 10 and 0.1 pS. The drive also delayed the hysteresis by 8 us after VDDL_OK at ss, 0 C, so it was not kept.
+
+The sign-off corners, ss_cold with VDDH 1.08 V among them, and the other six crossings converged in every case. A fix has to keep the solve away from the trip: either the tap must stay above it while the solver's conductance is large, which with the divider's megohm units needs far more divider current than the standby budget leaves, or the comparator must reach its decision before the high-gain stages see it. Neither was tried.
 
 ## Hold under mismatch
 
-The row hold_mismatch holds the hold figure to 10% of VDDH with ten fixed-seed samples at ff_hot. `signoff sim signoff/flusi.toml hold --corner ff_hot --samples 10` gave these figures on the schematic (2026-12-22):
+The row hold_mismatch holds the hold figure to 10% of VDDH with ten fixed-seed samples at ff_hot. The CI run of commit fb6b15c gave these figures on the extracted array (`signoff run signoff/flusi.toml`, 2026-12-22):
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| droop_pct (% of VDDH) | 0.00053 | 0.00045 | 0.00053 | 0.00053 | 0.00068 | 0.00053 | 0.00076 | 0.00061 | 0.00053 | 0.00045 |
+| droop_pct (% of VDDH) | 0.00068 | 0.00061 | 0.00053 | 0.00061 | 0.00061 | 0.00045 | 0.00045 | 0.00045 | 0.00068 | 0.00061 |
 
-The nominal figure was 0.00045%. The bench reads the outputs only, and the NOR driver hides how far CP sags behind it. A scratch copy of the bench that also read CP of the four bits held high, at the same corner and seeds (not a sign-off run), found CP of bit 0 11 to 22 mV below VDDH at the end of the 1 ms hold, so the keeper wins in every sample. On all four bits CP sags by up to 157 mV at the start of the window, 50 ns after the last edge, while it is still settling.
+The nominal figure was 0.00045%. The bench reads the outputs only, and the NOR driver hides how far CP sags behind it. Before the array was drawn, a scratch copy of the bench that also read CP of the four bits held high, at the same corner and seeds (not a sign-off run), found CP of bit 0 11 to 22 mV below VDDH at the end of the 1 ms hold, so the keeper wins in every sample. On all four bits CP sags by up to 157 mV at the start of the window, 50 ns after the last edge, while it is still settling.
 
 ## Yield at the bottom of VDDL
 
@@ -207,72 +225,54 @@ crossings/flusi.toml holds two rows on these benches, and `make crossings` runs 
 | yield_edges | yield | 20 fixed-seed mismatch samples at ss_cold_wcs, sf_cold and fs_cold, 2 MHz | 0 failed edges |
 | hold_mismatch | hold | 10 fixed-seed mismatch samples at fs_hot, 1 ms static high and low | at most 10% of VDDH |
 
-The figures below come from `make crossings CROSSING_RUNS="yield:ss_cold_wcs yield:sf_cold yield:fs_cold hold:fs_hot" CROSSINGS_OUT=/tmp/yield_runs/crossings` on 2026-12-22 at commit 6dcbe68, which ran `signoff sim -j 3 crossings/flusi.toml BENCH --corner CORNER` for each pair. Without CROSSING_RUNS the target runs every crossing.
+The figures below come from `make crossings CROSSINGS_JOBS=8` on 2026-12-22 at commit 290861f, after the input-path change and the CM leak, which ran `signoff sim -j 8 crossings/flusi.toml BENCH --corner CORNER` for each pair (Crossings). The runs before the change, at commit 6dcbe68, gave 30.54 to 43.25 ns at ss_cold_wcs with a worst fall of 63.4 ns.
 
 | Corner | Failed edges | delay_ns | rise_ns | fall_ns | slack_ns | CPU |
 |---|---|---|---|---|---|---|
-| ss_cold_wcs | 0 in 20 samples | 30.54 to 43.25 | 25.57 to 36.76 | 35.03 to 63.40 | 161.0 least | 15.1 min |
-| sf_cold | 0 in 20 samples | 11.93 to 16.34 | 12.44 to 20.92 | 10.76 to 17.93 | 220.9 least | 13.9 min |
-| fs_cold | 0 in 20 samples | 8.43 to 9.93 | 7.81 to 10.21 | 9.49 to 12.32 | 237.0 least | 10.3 min |
+| ss_cold_wcs | 0 in 20 samples | 26.56 to 38.73 | 24.14 to 31.05 | 29.39 to 54.49 | 170.1 least | 19.9 min |
+| sf_cold | 0 in 20 samples | 11.01 to 13.68 | 11.33 to 15.83 | 10.04 to 16.85 | 221.9 least | 25.8 min |
+| fs_cold | 0 in 20 samples | 8.06 to 9.25 | 7.38 to 9.10 | 8.48 to 10.26 | 237.9 least | 20.6 min |
 
-Every edge followed in all 60 samples. The slowest was sample 7 at ss_cold_wcs, whose worst falling edge took 63.4 ns. At ss_cold_wcs the falling edge sets the worst figure, because the delay runs from IN at half of VDDL while INV_L1 still waits for the slow rest of IN's fall from the core's inverter.
+Every edge followed in all 60 samples. The slowest was sample 7 at ss_cold_wcs, whose worst falling edge took 54.5 ns. At ss_cold_wcs the falling edge sets the worst figure, because the delay runs from IN at half of VDDL while INV_L1 still waits for the slow rest of IN's fall from the core's inverter (Delay at the bottom of VDDL). The CPU times are larger than the bench alone needs, since `make toggle` ran on the same machine.
 
-The hold row gave 0.00028% of VDDH on nominal devices and 0.00028 to 0.00056% in the ten samples at fs_hot (2.5 min CPU). The nominal figure was the same at VDDL 0.45 V (`signoff sim crossings/flusi.toml hold --corner fs_hot --samples 0 --at vddl=0.45`). The bench reads the outputs only, as noted under Hold under mismatch.
+The hold row gave 0.00028% of VDDH on nominal devices and 0.00028 to 0.00046% in the ten samples at fs_hot, and 0.00045% and at most 0.00068% at ff_hot_low and ff_hot_wcs. The bench reads the outputs only, as noted under Hold under mismatch.
 
 ### Toggle rate
 
-scripts/toggle_rate.py (`make toggle`) searches for the highest input toggle rate at which every edge of the yield bench follows. For each VDDL it runs the bench at a grid of rates, 2, 2.5, 3.2, 4, 5, 6.4, 8, 10, 12.5, 16, 20, 25, 32 and 40 MHz, by setting half_ns through signoff's `--at`, and checks that each run's slot_ns is the half period asked for. A rate passes when no edge failed in any corner and sample. The lowest rate must pass and the highest is tried next, then the search bisects the grid, so it runs at most six rates for each VDDL. It assumes that a rate passes when a higher one does. It runs ss_cold_wcs, sf_cold and fs_cold with six fixed-seed samples each (the first six of the yield row), slowest corner first, and a failing corner ends that rate. A run that fails or prints no figure stops the search with an error. The script writes its tables to build/toggle/toggle.md.
+scripts/toggle_rate.py (`make toggle`) searches for the highest input toggle rate at which every edge of the yield bench follows. For each VDDL it runs the bench at a grid of rates, 2, 2.5, 3.2, 4, 5, 6.4, 8, 10, 12.5, 16, 20, 25, 32 and 40 MHz, by setting half_ns through signoff's `--at`, and checks that each run's slot_ns is the half period asked for. A rate passes when no edge failed in any corner and sample. The lowest rate must pass and the highest is tried next, then the search bisects the grid, so it runs at most six rates for each VDDL. It assumes that a rate passes when a higher one does. It runs ss_cold_wcs, sf_cold and fs_cold with the samples asked for (the first ones of the yield row), slowest corner first, and a failing corner ends that rate. A run that fails or prints no figure stops the search with an error. The script writes its tables to build/toggle/toggle.md.
 
-`make toggle` on 2026-12-22 at commit 6dcbe68, as the yield runs, took 28 runs of six samples, 31 minutes on three cores and 91 CPU-minutes. A run at ss_cold_wcs takes about 4 CPU-minutes for six samples, the others a little less.
+`make toggle TOGGLE_SAMPLES=20 CROSSINGS_JOBS=6` ran on 2026-12-22 at commit 290861f, beside `make crossings`. It took 20 runs of twenty samples, 72 minutes and 330 CPU-minutes, and then stopped with an error: at VDDL 0.5 V and 16 MHz, sample 10 at sf_cold ended at 44.9 ns with 'timestep too small', trouble with node iso. That run printed failed_edges = 73 and no slot_ns, which the script counts as a run that did not run, so it wrote no build/toggle/toggle.md and the search at 0.5 V is not decided above 8 MHz. The same sample's deck, run alone, failed again in the same place. With `trtol=1` instead of the bench's `trtol=7`, or with the sign-off tolerances, it followed every edge with 24.0 ns of slack (scratch copies of the deck, 89 s and 133 s against 10 s). The step failure is thus the bench's loose truncation control, not the circuit. It stands in signoff/pending as toggle_rate_vddl_0.5.
 
 | VDDL (V) | Highest rate with every edge followed | Half period (ns) | Least slack there (ns) | First rate that failed |
 |---|---|---|---|---|
-| 0.45 | 6.4 MHz | 78.1 | 4.8 (ss_cold_wcs) | 8 MHz, 10 edges in 2 of 6 samples at ss_cold_wcs |
-| 0.5 | 25 MHz | 20 | 1.2 (ss_cold_wcs) | 32 MHz, 8 edges in 2 of 6 samples at ss_cold_wcs |
+| 0.45 | 5 MHz | 100 | 19.6 (ss_cold_wcs) | 6.4 MHz, 2 edges of bit 5 in sample 7 of 20 at ss_cold_wcs |
+| 0.5 | 8 MHz, not decided above | 62.5 | 42.3 (ss_cold_wcs) | none; 16 MHz followed at ss_cold_wcs, and at sf_cold in the 19 samples that ran |
 
-| Corner | VDDL (V) | Rate (MHz) | Result (six samples) |
-|---|---|---|---|
-| ss_cold_wcs | 0.45 | 2 | followed, least slack 176.7 ns, worst delay 39.29 ns |
-| sf_cold | 0.45 | 2 | followed, least slack 225.4 ns, worst delay 14.59 ns |
-| fs_cold | 0.45 | 2 | followed, least slack 237.0 ns, worst delay 9.85 ns |
-| ss_cold_wcs | 0.45 | 40 | 377 edges did not follow, in 6 samples |
-| ss_cold_wcs | 0.45 | 8 | 10 edges did not follow, in 2 samples |
-| ss_cold_wcs | 0.45 | 4 | followed, least slack 51.6 ns, worst delay 39.23 ns |
-| sf_cold | 0.45 | 4 | followed, least slack 100.4 ns, worst delay 14.57 ns |
-| fs_cold | 0.45 | 4 | followed, least slack 112.0 ns, worst delay 9.85 ns |
-| ss_cold_wcs | 0.45 | 5 | followed, least slack 26.6 ns, worst delay 39.22 ns |
-| sf_cold | 0.45 | 5 | followed, least slack 75.4 ns, worst delay 14.57 ns |
-| fs_cold | 0.45 | 5 | followed, least slack 87.0 ns, worst delay 9.87 ns |
-| ss_cold_wcs | 0.45 | 6.4 | followed, least slack 4.8 ns, worst delay 39.19 ns |
-| sf_cold | 0.45 | 6.4 | followed, least slack 53.5 ns, worst delay 14.56 ns |
-| fs_cold | 0.45 | 6.4 | followed, least slack 65.1 ns, worst delay 9.86 ns |
-| ss_cold_wcs | 0.5 | 2 | followed, least slack 231.3 ns, worst delay 13.56 ns |
-| sf_cold | 0.5 | 2 | followed, least slack 241.9 ns, worst delay 7.18 ns |
-| fs_cold | 0.5 | 2 | followed, least slack 244.0 ns, worst delay 4.78 ns |
-| ss_cold_wcs | 0.5 | 40 | 52 edges did not follow, in 5 samples |
-| ss_cold_wcs | 0.5 | 8 | followed, least slack 43.8 ns, worst delay 13.55 ns |
-| sf_cold | 0.5 | 8 | followed, least slack 54.4 ns, worst delay 7.16 ns |
-| fs_cold | 0.5 | 8 | followed, least slack 56.5 ns, worst delay 4.78 ns |
-| ss_cold_wcs | 0.5 | 16 | followed, least slack 12.6 ns, worst delay 13.51 ns |
-| sf_cold | 0.5 | 16 | followed, least slack 23.2 ns, worst delay 7.12 ns |
-| fs_cold | 0.5 | 16 | followed, least slack 25.3 ns, worst delay 4.76 ns |
-| ss_cold_wcs | 0.5 | 25 | followed, least slack 1.2 ns, worst delay 13.48 ns |
-| sf_cold | 0.5 | 25 | followed, least slack 11.9 ns, worst delay 7.07 ns |
-| fs_cold | 0.5 | 25 | followed, least slack 14.0 ns, worst delay 4.72 ns |
-| ss_cold_wcs | 0.5 | 32 | 8 edges did not follow, in 2 samples |
+| Corner | VDDL (V) | Rate (MHz) | Result (20 samples) | CPU (s) |
+|---|---|---|---|---|
+| ss_cold_wcs | 0.45 | 2 | every edge followed, least slack 170.1 ns, worst delay 38.73 ns | 1259 |
+| sf_cold | 0.45 | 2 | every edge followed, least slack 221.9 ns, worst delay 13.68 ns | 1242 |
+| fs_cold | 0.45 | 2 | every edge followed, least slack 237.9 ns, worst delay 9.25 ns | 794 |
+| ss_cold_wcs | 0.45 | 40 | 1189 edges did not follow, in 20 samples | 295 |
+| ss_cold_wcs | 0.45 | 8 | 18 edges did not follow, in 5 samples | 911 |
+| ss_cold_wcs | 0.45 | 4 | every edge followed, least slack 44.9 ns, worst delay 38.70 ns | 862 |
+| sf_cold | 0.45 | 4 | every edge followed, least slack 96.9 ns, worst delay 13.67 ns | 782 |
+| fs_cold | 0.45 | 4 | every edge followed, least slack 112.9 ns, worst delay 9.23 ns | 680 |
+| ss_cold_wcs | 0.45 | 5 | every edge followed, least slack 19.6 ns, worst delay 38.70 ns | 1110 |
+| sf_cold | 0.45 | 5 | every edge followed, least slack 71.9 ns, worst delay 13.66 ns | 1225 |
+| fs_cold | 0.45 | 5 | every edge followed, least slack 87.9 ns, worst delay 9.24 ns | 978 |
+| ss_cold_wcs | 0.45 | 6.4 | 2 edges did not follow, in 1 sample | 1285 |
+| ss_cold_wcs | 0.5 | 2 | every edge followed, least slack 229.8 ns, worst delay 12.60 ns | 1078 |
+| sf_cold | 0.5 | 2 | every edge followed, least slack 241.0 ns, worst delay 6.63 ns | 908 |
+| fs_cold | 0.5 | 2 | every edge followed, least slack 244.4 ns, worst delay 4.62 ns | 1136 |
+| ss_cold_wcs | 0.5 | 40 | 104 edges did not follow, in 16 samples | 1079 |
+| ss_cold_wcs | 0.5 | 8 | every edge followed, least slack 42.3 ns, worst delay 12.57 ns | 1245 |
+| sf_cold | 0.5 | 8 | every edge followed, least slack 53.5 ns, worst delay 6.61 ns | 1100 |
+| fs_cold | 0.5 | 8 | every edge followed, least slack 56.9 ns, worst delay 4.61 ns | 930 |
+| ss_cold_wcs | 0.5 | 16 | every edge followed, least slack 11.1 ns, worst delay 12.49 ns | 906 |
+| sf_cold | 0.5 | 16 | sample 10 stopped with 'timestep too small'; the other 19 followed every edge | not counted |
 
-ss_cold_wcs sets both limits, and at both the least slack is a few nanoseconds, so the next design change can move either answer by a grid step. The six samples do not include sample 7, the slowest of the yield row's twenty at 2 MHz.
-
-Twenty samples at ss_cold_wcs (`signoff sim -j 3 crossings/flusi.toml yield --corner ss_cold_wcs --samples 20 --at half_ns=H --at vddl=V`, same day and bench) moved both answers one grid step down. Sample 7 failed at the two rates that the search had found, both times on bit 5, whose falling edge after a long high took 63.4 ns at 2 MHz. The same seed gave bit 5 its stuck output in the delay bench (Attempts on delay_keeper_mismatch).
-
-| VDDL (V) | Rate (MHz) | Result at ss_cold_wcs, 20 samples | CPU (min) |
-|---|---|---|---|
-| 0.45 | 6.4 | 4 edges did not follow, all on bit 5 of sample 7 | 16.8 |
-| 0.45 | 5 | every edge followed, least slack 10.3 ns, worst fall 63.4 ns | 13.9 |
-| 0.5 | 25 | 2 edges did not follow, both on bit 5 of sample 7 | 12.1 |
-| 0.5 | 16 | every edge followed, least slack 9.4 ns, worst fall 16.6 ns | 11.5 |
-
-With the yield row's twenty samples the highest rate is therefore 5 MHz at VDDL 0.45 V and 16 MHz at 0.5 V, sf_cold and fs_cold having followed at those rates in six samples with at least 75 ns and 23 ns of slack. `make toggle TOGGLE_SAMPLES=20` runs the whole search on twenty samples a corner, at about three times the CPU time.
+The search before the input-path change, with six samples, gave 6.4 MHz at VDDL 0.45 V and 25 MHz at 0.5 V, and twenty samples at ss_cold_wcs then moved both one grid step down, to 5 and 16 MHz, through bit 5 of sample 7. With twenty samples at every corner the answer at 0.45 V is again 5 MHz: at 6.4 MHz bit 5 of sample 7 lost two edges, its first and its fifth, both falling.
 
 ## Bench run time
 
@@ -444,6 +444,8 @@ Layout of the shifter array, checked with the kit's KLayout DRC deck (run_drc.py
 - The kit's KLayout LVS (`make lvs`) did not match. The ntap1 and ptap1 PCells carry "well" and "sub!" marks, which the kit's deck extracts as two-terminal tap devices with the wells on nodes of their own, and its netlist reader takes no device from an X line. The taps are now drawn as plain Activ, Cont and Metal1 (and pSD) boxes, as in the kit's standard cells, and `make lvs` writes its CDL copy with M and C lines. The deck then reported "Netlists match", and signoff's DRC, LVS and delay rows on signoff/shifter_array.toml stayed as they were.
 - Magic's extraction ran for 11 minutes without ending on a first draft of the standby-gate fault patch, whose Via1 landing abutted the D strip at 2.655 um. Moving the new Metal4 route 15 nm to the left let the extraction finish in under 2 s and match the patched schematic.
 
+- Model bench at ff_hot stopped with 'bias_delay is not positive (-7.96e-09 s)' in the CI run of commit 10bc68c, so model_delay, model_edges and model_delay_spec gave no value there and fault mirror_reversed could not be judged. After the bias start-up change (XMS1 and XCS at a quarter) BIAS_OK crossed half of VDDH 8 ns before VDDH reached 90% of its 1 us ramp, the point from which the bench measured the delay. The model's bias state starts to follow VDDH at bias_vddh (0.8 V), so the bench now measures from there, and a test covers a bias faster than the ramp. `signoff sim -j 3 signoff/flusi.toml model` then met every model row at the three corners.
+
 DC operating point of the whole bank (bench op, row op_converge):
 
 - Every DC solve failed at ss_cold on the extracted array: 20 of 20 (four codes, five input loads) fell back to ngspice's transient operating point, whose end state had VDDL_OK at 22 uV (`signoff sim signoff/flusi.toml op --corner ss_cold`, before the fix). tt gave 0 of 20, each after dynamic gmin stepping. The capacitors on IN are open at DC and decide only where the transient fallback ends, which is why the loads seemed to matter. The node that ngspice names is the first of its node list that holds nan once a plain Newton step has diverged (vref in the bank, in0 without the shared blocks), so it changes with the deck and says nothing about the cause. Scratch decks with `set ngdebug` printed each gmin step and showed two separate faults.
@@ -509,7 +511,7 @@ The attempts below were made on the input path as a whole. For speed we used a s
 
 None of the topologies beat the sizing and layout of attempts 5 and 6, so the slice keeps its structure.
 
-The worst sample still gives 38.8 ns, and the core's inverter alone takes up to 28 ns of its falling edge. The row stays in signoff/pending with this analysis.
+The worst sample still gave 38.8 ns, and the core's inverter alone takes up to 28 ns of its falling edge. The CM leak device, added afterwards for the DC solve (Failures met), moved the row to 28.2 to 39.8 ns in the CI run named in the README (commit fb6b15c). We did not save the nodes of that run, so the split above stays the one measured before the device. The row stays in signoff/pending with this analysis.
 
 ## Long sequences on the model
 
