@@ -199,7 +199,7 @@ The shifter is the capacitor-coupled level shifter of the thesis "Wireless Power
 | PRE_N devices | While VDDL is absent, a PRE_N switch opens the pull-down, a PMOS holds D high, and a PRE_N switch cuts the mirror. On wake each bit starts from the output-low state and evaluates its static input once. |
 | Plate short | An NMOS between CP and CM shorts the plates while VDDL is absent, so C cannot carry charge through a collapse. Without it a collapse at VDDL 1.0 V with the input high and a quick re-wake with the input low put 1.9 V across MP1. |
 | Mirror cut | The PRE_N switch in series with MN3 and MN4 stops the mirror from driving current into the shorted plates while the bank is clamped with VDDL present (99.5 uA without it at ff, 85 C). |
-| CM leak | An always-off PMOS from VDDL to CM gives CM a DC path while MP1 and the plate short are off, so the bank's DC operating point converges wherever a bench puts it. CM settles at about VDDL after a long low anyway. |
+| CM leak | An always-off PMOS from VDDL to CM gives CM a DC path while MP1 and the plate short are off. With it the bank's DC solve converged in every case at the three sign-off corners and six of the seven crossings; at ss, 0 C with VDDH 1.32 V it still fails (Not met or not built). CM settles at about VDDL after a long low anyway. |
 | Input path | INV_L1's PMOS has a 0.3 um channel, whose lower threshold at ss, 0 C turns B sooner on the slow tail of a falling input, and IN is routed away from B, since the coupling between two nodes that move in opposite directions counts twice against the core's inverter. |
 | NOR output driver | The output stage takes ISO as a second input, so the clamp forces OUT low whatever the core does. |
 | Detector and clamp around the bank | A bank between power domains must isolate while its source domain is off and know when it is back. The detector compares a division of VDDL with VREF, with hysteresis set by a ratio, and iso_clamp makes ISO and PRE_N from its decision and STBY. |
@@ -207,11 +207,11 @@ The shifter is the capacitor-coupled level shifter of the thesis "Wireless Power
 
 ## Area
 
-Only the shifter array is drawn. Its area comes from the layout, the others are estimates from the schematics (`make area`, scripts/cell_area.py). An estimate is the sum of the outlines that the kit's PCells draw for each device, times the spacing factor that the drawn array achieved (3.77 on its own device outlines, end columns included).
+Only the shifter array is drawn. Its area comes from the layout, the others are estimates from the schematics (`make area`, scripts/cell_area.py, run at commit 290861f; the cells have not changed since). An estimate is the sum of the outlines that the kit's PCells draw for each device, times the spacing factor that the drawn array achieved (3.77 on its own device outlines, end columns included).
 
 | Cell | Devices | Device outlines (um2) | Area (um2) | Source |
 |---|---|---|---|---|
-| shifter_array | 208 | 335.9 | 1266.6 | drawn, `signoff run signoff/shifter_array.toml` |
+| shifter_array | 208 | 335.9 | 1266.6 | drawn, `signoff run signoff/shifter_array.toml` in the CI run of commit fb6b15c |
 | bias_ref | 32 | 8617.3 | 32497 | estimate |
 | vddl_detector | 119 | 3242.8 | 12229 | estimate |
 | iso_clamp | 14 | 11.9 | 45 | estimate |
@@ -221,7 +221,7 @@ The resistors dominate the two analog cells: the nine 0.5 x 1750 um rppd bars of
 
 ## Not met or not built
 
-These items stand open in signoff/pending, the project's list of what is unmet.
+These items of signoff/pending, the project's list of what is unmet, concern the bank. The list also holds the CI run time, which does not.
 
 | Item | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -231,7 +231,7 @@ These items stand open in signoff/pending, the project's list of what is unmet.
 | crossing_op_ss_cold_wcs | ss, 0 C, res and cap wcs, VDDL 0.45 V, VDDH 1.32 V: DC solve of the bank | 21 of 28 solves failed | none may fail | missed outside CI (`make crossings`) |
 | toggle_rate_vddl_0.5 | highest toggle rate at VDDL 0.5 V | 8 MHz shown, search stopped above it | | not decided |
 
-At slow silicon and 0 C with VDDL at its lowest, the falling input is late: the core's own inverter takes IN down slowly, and INV_L1 does not turn B around until IN is close to 0 V. The keeper plays no part, since the delay is the same at VDDH 1.08 V and 1.32 V. Every bit of the 20 samples at each of ss, sf and fs, 0 C followed every edge at 2 MHz, the specification's pattern rate, so the bank works there, only more slowly than the delay row asks. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 13.3 ns.
+At slow silicon and 0 C with VDDL at its lowest, the falling input is late: the core's own inverter takes IN down slowly, and INV_L1 does not turn B around until IN is close to 0 V. The keeper plays no part, since the delay is nearly the same at VDDH 1.08 V and 1.32 V (design notes, Delay at the bottom of VDDL). Every bit of the 20 samples at each of ss, sf and fs, 0 C followed every edge at 2 MHz, the specification's pattern rate, so the bank works there, only more slowly than the delay row asks. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 13.3 ns.
 
 The in_load limit was set for the bottom of VDDL, where each fF costs the core's inverter time, and there the load is 3.97 fF. At VDDL 1.0 V the gates of INV_L1 and MN3 are in strong inversion and load the core more, where it is also fast.
 
