@@ -87,10 +87,12 @@ datasheet: model
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/flusi doc
 
 # LAYOUT
-layout: build/gds/shifter_array.gds
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-build/gds/shifter_array.gds: layout/shifter_array.py
-	$(KLAYOUT_PYTHON) layout/shifter_array.py
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_PYTHON) $<
 
 # The kit's KLayout LVS reads no .include, no inline $ comments and no device on an X line,
 # so it gets a flat CDL copy with M and C lines.
