@@ -17,15 +17,16 @@ xstby stby stby_a vddh_ctl 0 sg13g2_buf_1
 xok ok_n vddl_ok vddh_ctl 0 sg13g2_inv_1          $ controller input
 
 * INPUTS
-* Bias settles for 20 us, then 10 cycles pass before the 20 that are counted.
-va0 a0 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va1 a1 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va2 a2 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va3 a3 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va4 a4 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va5 a5 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va6 a6 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
-va7 a7 0 pulse(0 {vddl} 20.025u 1n 1n 49n 100n)
+* The operating point starts the bias, and 2 us pass before the inputs move. Five cycles pass
+* before the ten that are counted, which gives the same energy as 20 us, ten and twenty.
+va0 a0 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va1 a1 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va2 a2 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va3 a3 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va4 a4 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va5 a5 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va6 a6 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
+va7 a7 0 pulse(0 {vddl} 2.025u 1n 1n 49n 100n)
 
 * BANK
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7
@@ -36,7 +37,7 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 * The window opens and closes 25 ns before an input edge, where every bit is quiet.
 .save v(vddh) v(vddl) i(vhh) i(vll) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-.tran 0.5n 23u 21u
+.tran 0.5n 3.5u 2.5u 5n
 
 .control
 set num_threads=1

@@ -34,12 +34,12 @@ save v(vddh) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 set wr_vecnames
 set wr_singlescale
 
-tran 2n 31u
+tran 2n 31u 0 20n
 wrdata power_on_fast.txt v(vddh) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 
 alterparam t_ramp=100u
 reset
-tran 10n 130u
+tran 10n 130u 0 50n
 wrdata power_on_slow.txt v(vddh) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

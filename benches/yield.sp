@@ -61,7 +61,8 @@ Vdrv7 drv7 0 PWL(0 0
 * ngspice takes a breakpoint at every PWL corner and restarts from a short step there. These
 * corners crowd the first 40% of every slot, where the edges settle, and the maximum step of
 * a fifth of a slot serves the rest. Against the sign-off tolerances and a 0.2 ns step everywhere
-* no edge moved by more than 0.1 ns at ss, 0 C, VDDL 0.45 V, in a sixth to a third of the time.
+* no edge moved by more than 0.1 ns at ss, 0 C, VDDL 0.45 V, in a sixth to a third of the time
+* with trtol=7.
 Vgrid grid 0 PWL(0 0 {0.008*half} 0 {0.016*half} 0 {0.032*half} 0 {0.048*half} 0 {0.064*half} 0
 + {0.096*half} 0 {0.128*half} 0 {0.192*half} 0 {0.256*half} 0 {0.384*half} 0 {half} 0) r=0
 
@@ -82,8 +83,9 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 + v(xdut.x6.cm)={vddl} v(xdut.x6.cp)=0 v(xdut.x6.d)={vdd}
 + v(xdut.x7.cm)={vddl} v(xdut.x7.cp)={vdd} v(xdut.x7.d)=0
 
-* ngspice's default tolerances, since the grid keeps the edges accurate.
-.option reltol=1e-3 trtol=7
+* ngspice's default reltol, since the grid keeps the edges accurate. trtol stays at 1, because
+* at trtol=7 a sample at sf, 0 C, VDDL 0.5 V, 16 MHz stopped with 'timestep too small' on ISO.
+.option reltol=1e-3 trtol=1
 .tran 0.1n {17*half} 0 {half/5}
 
 .control
