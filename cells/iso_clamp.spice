@@ -21,8 +21,4 @@ XMP6 ok_n VDDL_OK VDDH VDDH sg13_lv_pmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.6
 XMN6 ok_n VDDL_OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP7 PRE_N ok_n VDDH VDDH sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMN7 PRE_N ok_n VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-
-* estimated wire loads
-Cw_iso ISO VSS 10f
-Cw_pre PRE_N VSS 10f
 .ends iso_clamp
