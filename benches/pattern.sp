@@ -24,10 +24,11 @@ xdrivers a0 a1 a2 a3 a4 a5 a6 a7 in0 in1 in2 in3 in4 in5 in6 in7 vddl_drv 0 in_d
 xloads out0 out1 out2 out3 out4 out5 out6 out7 vddh_load 0 out_loads
 
 .save v(vddh) v(vddl_ok) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-* ngspice's default tolerances and up to 5 ns a step between edges make the run four times
-* shorter. Output edges move by at most 1.6% of their delay (ss_cold, VDDL 0.45 V).
+* ngspice's default tolerances make the run four times shorter, and steps of up to 20 ns between
+* edges take a fifth of the time points away. Output edges move by at most 1.6% of their delay
+* (ss_cold, VDDL 0.45 V).
 .option reltol=1e-3 trtol=7
-.tran 1n {t_stop} 0 5n
+.tran 1n {t_stop} 0 20n
 
 .control
 set num_threads=1
