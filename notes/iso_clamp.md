@@ -57,3 +57,18 @@ None were met. The first DRC of the layout failed on three layout rules, and we 
 ## Layout picture
 
 `doc/iso_clamp.png` was made with `$PYTHON_EXE scripts/layout_png.py build/gds/iso_clamp.gds doc/iso_clamp.png --width 800 --height 400`. The Makefile's layout-png target still draws the array only.
+
+## Planted fault clamp_crowbar
+
+Now that the clamp is simulated from its layout, `tests/faults/clamp_crowbar.patch` changes the layout as well as the schematic. In column 5 the poly is cut between the VDDL_OK contact and XMP6, and XMP6's gate gets its own contact, which drops to the VSS rail on Metal3.
+
+We checked the patch on a patched copy of the tree:
+
+| Item | Result | Run |
+|---|---|---|
+| DRC | no violation | `signoff run -j 1 signoff/iso_clamp.toml --only drc,lvs` |
+| LVS | 14 devices and 6 ports match the patched schematic | same run |
+| Model energy at tt | 913 fJ (limit 150), so row model_energy catches the fault | `signoff sim -j 1 signoff/flusi.toml model --corner tt` |
+| ok_n and VDDH current at tt | 0.164 V and 54 uA, with VDDL_OK at 1.2 V and STBY low | ngspice operating point of the extracted, patched clamp |
+
+The whole faults check of `signoff/flusi.toml` was not run.
