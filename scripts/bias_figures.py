@@ -75,7 +75,7 @@ def start_figures(folder):
     worst = 0.0
     for name in ("fast", "slow"):
         waves = Waves.read(folder / f"bias_start_{name}.txt")
-        ready, final = ready_time(waves, "i(vbias)", "bias_ok")
+        ready, final = ready_time(waves, "i(vmon)", "bias_ok")
         print(f"{name} ramp: ready {ready * 1e6:.3f} us after VDDH at 90%, final current {final * 1e9:.3f} nA")
         worst = max(worst, ready)
     return {"ready_us": round(worst * 1e6 / TIME_STEP_US) * TIME_STEP_US}

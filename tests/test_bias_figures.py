@@ -85,7 +85,7 @@ def start_file(path, current_settles, flag_rises, ramp=US):
     vddh = step(START_TIME, 0, 0, 1.2, edge=ramp)
     current = -np.where(START_TIME < current_settles, 30e-9, 17e-9)
     flag = step(START_TIME, flag_rises, 0, 1.2, edge=10e-9)
-    return write_waves(path, START_TIME, {"vddh": vddh, "i(vbias)": current, "bias_ok": flag})
+    return write_waves(path, START_TIME, {"vddh": vddh, "i(vmon)": current, "bias_ok": flag})
 
 
 def test_start_known_time(tmp_path):
