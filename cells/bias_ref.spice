@@ -13,15 +13,18 @@ XMN1 vbn vbn VSS VSS nmos_stack w=2u
 XMN2 VBP vbn src VSS nmos_stack w=8u
 
 * SOURCE RESISTOR
-XR1 src r1 VSS rppd w=0.5u l=1750u  $ 8 MOhm in all, about 9 nA a branch at tt
-XR2 r1 r2 VSS rppd w=0.5u l=1750u
-XR3 r2 r3 VSS rppd w=0.5u l=1750u
-XR4 r3 r4 VSS rppd w=0.5u l=1750u
-XR5 r4 r5 VSS rppd w=0.5u l=1750u
-XR6 r5 r6 VSS rppd w=0.5u l=1750u
-XR7 r6 r7 VSS rppd w=0.5u l=1750u
-XR8 r7 r8 VSS rppd w=0.5u l=1750u
-XR9 r8 VSS VSS rppd w=0.5u l=1750u
+* rhigh needs a fifth of the squares of rppd, but its -2300 ppm/K and its wider corner spread add to
+* the PTAT rise, so the current spans 5.5 nA (ss_cold) to 14 nA (ff_hot) a branch against 7 to 11 nA
+* on the rppd string. The length splits that change between the VREF-gate delay at ss_cold, which
+* sets power_on, and the standby current at ff_hot.
+XR1 src r1 VSS rhigh w=0.5u l=330u  $ 7.8 MOhm in all at tt, folded with XCN and XCS above it
+XR2 r1 r2 VSS rhigh w=0.5u l=330u
+XR3 r2 r3 VSS rhigh w=0.5u l=330u
+XR4 r3 r4 VSS rhigh w=0.5u l=330u
+XR5 r4 r5 VSS rhigh w=0.5u l=330u
+XR6 r5 r6 VSS rhigh w=0.5u l=330u
+XR7 r6 r7 VSS rhigh w=0.5u l=330u
+XR8 r7 VSS VSS rhigh w=0.5u l=330u
 
 * START-UP
 * XMS1 copies a quarter of the branch current. In the DC solve's gmin steps the loop passes through
@@ -33,9 +36,11 @@ XMS3 vbn BIAS_OK VDDH VDDH sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98
 XCS BIAS_OK VSS cap_cmim w=3u l=3u  $ holds BIAS_OK low while VDDH ramps; a quarter of the area for the quarter-size XMS1, so BIAS_OK rises as fast
 
 * LOOP COMPENSATION
-* Above about 30 kHz the self-capacitance of the resistor string shorts the degeneration, and the
-* loop gain rises towards the pair ratio. A slow pole on vbn keeps the start-up from ringing for 15 us.
-XCN vbn VSS cap_cmim w=24u l=24u
+* At high frequency the self-capacitance of the resistor string shorts the degeneration, and the
+* loop gain rises towards the pair ratio. The rhigh string has a sixth of the poly area of the rppd
+* one, so a quarter of the former capacitor still damps the loop, and the current settles sooner
+* after start-up.
+XCN vbn VSS cap_cmim w=12u l=12u
 
 * estimated wire loads
 Cw_vbp VBP VSS 2f
