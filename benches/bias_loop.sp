@@ -2,7 +2,7 @@ Bias loop settling after a small VDDH step up and down
 
 * SUPPLIES AND REFERENCE
 * VDDH steps by 20 mV in 50 ns once the bias has settled, and back again. The bias has its own
-* VDDH source with the same waveform, so its current can be read apart from the detector's.
+* VDDH source with the same waveform, and its current is saved for inspection only.
 .param t_up=80u t_down=160u dv=0.02 t_edge=50n
 vddh vddh_src 0 pwl(0 0 1u {vdd} {t_up} {vdd} {t_up+t_edge} {vdd+dv} {t_down} {vdd+dv} {t_down+t_edge} {vdd})
 rddh vddh_src vddh 10
