@@ -3,51 +3,40 @@
 .subckt vddl_detector VDDL VREF VBP BIAS_OK VDDL_OK VDDH VSS
 
 * DIVIDER
-* Thirty-six equal rhigh units, eleven above the switched segment, three in it and twenty-two
-* below the tap. rhigh needs a fifth of the squares of rppd, and its temperature coefficient
-* cancels in the ratio.
-XRD01 VDDL d01 VSS rhigh w=0.5u l=131u  $ 425 kOhm at tt, about 50 nA for the string at ff_hot and 0.5 V
-XRD02 d01 d02 VSS rhigh w=0.5u l=131u
-XRD03 d02 d03 VSS rhigh w=0.5u l=131u
-XRD04 d03 d04 VSS rhigh w=0.5u l=131u
-XRD05 d04 d05 VSS rhigh w=0.5u l=131u
-XRD06 d05 d06 VSS rhigh w=0.5u l=131u
-XRD07 d06 d07 VSS rhigh w=0.5u l=131u
-XRD08 d07 d08 VSS rhigh w=0.5u l=131u
-XRD09 d08 d09 VSS rhigh w=0.5u l=131u
-XRD10 d09 d10 VSS rhigh w=0.5u l=131u
-XRD11 d10 seg VSS rhigh w=0.5u l=131u
-XRD12 seg d12 VSS rhigh w=0.5u l=131u
-XRD13 d12 d13 VSS rhigh w=0.5u l=131u
-XRD14 d13 tap VSS rhigh w=0.5u l=131u
-XRD15 tap d15 VSS rhigh w=0.5u l=131u
-XRD16 d15 d16 VSS rhigh w=0.5u l=131u
-XRD17 d16 d17 VSS rhigh w=0.5u l=131u
-XRD18 d17 d18 VSS rhigh w=0.5u l=131u
-XRD19 d18 d19 VSS rhigh w=0.5u l=131u
-XRD20 d19 d20 VSS rhigh w=0.5u l=131u
-XRD21 d20 d21 VSS rhigh w=0.5u l=131u
-XRD22 d21 d22 VSS rhigh w=0.5u l=131u
-XRD23 d22 d23 VSS rhigh w=0.5u l=131u
-XRD24 d23 d24 VSS rhigh w=0.5u l=131u
-XRD25 d24 d25 VSS rhigh w=0.5u l=131u
-XRD26 d25 d26 VSS rhigh w=0.5u l=131u
-XRD27 d26 d27 VSS rhigh w=0.5u l=131u
-XRD28 d27 d28 VSS rhigh w=0.5u l=131u
-XRD29 d28 d29 VSS rhigh w=0.5u l=131u
-XRD30 d29 d30 VSS rhigh w=0.5u l=131u
-XRD31 d30 d31 VSS rhigh w=0.5u l=131u
-XRD32 d31 d32 VSS rhigh w=0.5u l=131u
-XRD33 d32 d33 VSS rhigh w=0.5u l=131u
-XRD34 d33 d34 VSS rhigh w=0.5u l=131u
-XRD35 d34 d35 VSS rhigh w=0.5u l=131u
-XRD36 d35 VSS VSS rhigh w=0.5u l=131u
+* Thirteen equal rhigh units, four above the switched one and eight below the tap. The DC
+* solver adds a conductance at each string node during its gmin steps, so few units keep the tap
+* close to its ratio while they run.
+XRD01 VDDL d01 VSS rhigh w=0.5u l=262u  $ 850 kOhm at tt, about 76 nA for the string at ff_hot and 0.5 V
+XRD02 d01 d02 VSS rhigh w=0.5u l=262u
+XRD03 d02 d03 VSS rhigh w=0.5u l=262u
+XRD04 d03 seg VSS rhigh w=0.5u l=262u
+XRD05 seg tap VSS rhigh w=0.5u l=262u
+XRD06 tap d06 VSS rhigh w=0.5u l=262u
+XRD07 d06 d07 VSS rhigh w=0.5u l=262u
+XRD08 d07 d08 VSS rhigh w=0.5u l=262u
+XRD09 d08 d09 VSS rhigh w=0.5u l=262u
+XRD10 d09 d10 VSS rhigh w=0.5u l=262u
+XRD11 d10 d11 VSS rhigh w=0.5u l=262u
+XRD12 d11 d12 VSS rhigh w=0.5u l=262u
+XRD13 d12 VSS VSS rhigh w=0.5u l=262u
 
 * HYSTERESIS
-* Shorting the segment once VDDL_OK is high raises the ratio from 22/36 to 22/33, so the falling
-* trip sits 8% below the rising one at every corner. A switch in series with the input would
-* leave the gate floating for a moment at each change.
-XMSW seg VDDL_OK tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 1.3 MOhm
+* Shorting one unit once VDDL_OK is high raises the ratio from 8/13 to 8/12, so the falling trip
+* sits 7.7% below the rising one at every corner. A switch in series with the input would leave
+* the gate floating for a moment at each change.
+XMSW seg hold tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 850 kOhm
+
+* HYSTERESIS GATE
+* XCH carries each edge of VDDL_OK onto the switch gate, and a source of about 0.1 nA holds it
+* high at DC. The DC solver's gmin steps pull the weakly held gate low, so the switch stays open
+* while the tap crosses the trip, and closes only once the tap lies above it. With the switch
+* driven from VDDL_OK the solve had to jump onto the other branch of the hysteresis there and
+* failed (design notes, DC operating point).
+XCH hold VDDL_OK cap_cmim w=3u l=3u  $ about seven times the gate node
+XMHS hold_src VBP VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ a fiftieth of the unit current
+XMHP hold ok_n hold_src VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHN1 hold ok_n hold_mid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ two in series leak under XMHS at ff_hot
+XMHN2 hold_mid ok_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DIVIDER COMPENSATION
 * Capacitive divider at the tap, sized above the inverse resistor ratio to carry the
@@ -123,6 +112,7 @@ XCOK VDDL_OK VSS cap_cmim w=4u l=4u  $ outweighs the PMOS gates of the clamp, wh
 
 * estimated wire loads
 Cw_tap tap VSS 2f
+Cw_hold hold VSS 1f
 Cw_da da VSS 1f
 Cw_db db VSS 1f
 Cw_o2 o2 VSS 1f
