@@ -10,6 +10,9 @@ vref vref_source 0 0.2
 rref vref_source vref 10k
 
 * BLOCKS UNDER TEST
+* The bias and the clamp come from their own files where a configuration lists the detector alone.
+.include ../cells/bias_ref.spice
+.include ../cells/iso_clamp.spice
 xbias vbp bias_ok vddh 0 bias_ref
 xdetector vddl vref vbp bias_ok vddl_ok vddh 0 vddl_detector
 xclamp 0 vddl_ok iso pre_n vddh 0 iso_clamp
