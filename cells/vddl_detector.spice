@@ -4,8 +4,8 @@
 
 * DIVIDER
 * Thirteen equal rhigh units, four above the switched one and eight below the tap. The DC
-* solver adds a conductance at each string node during its gmin steps, so few units keep the tap
-* close to its ratio while they run.
+* solver adds a conductance at each string node during its gmin steps, and a string of fewer
+* units sags less under it.
 XRD01 VDDL d01 VSS rhigh w=0.5u l=262u  $ 850 kOhm at tt, about 76 nA for the string at ff_hot and 0.5 V
 XRD02 d01 d02 VSS rhigh w=0.5u l=262u
 XRD03 d02 d03 VSS rhigh w=0.5u l=262u
@@ -27,13 +27,13 @@ XRD13 d12 VSS VSS rhigh w=0.5u l=262u
 XMSW seg hold tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 850 kOhm
 
 * HYSTERESIS GATE
-* XCH carries each edge of VDDL_OK onto the switch gate, and a source of about 0.1 nA holds it
-* high at DC. The DC solver's gmin steps pull the weakly held gate low, so the switch stays open
+* XCH carries each edge of VDDL_OK onto the switch gate, and XMHS holds it high at DC with a
+* fiftieth of the unit current. The DC solver's gmin steps pull the weakly held gate low, so the switch stays open
 * while the tap crosses the trip, and closes only once the tap lies above it. With the switch
 * driven from VDDL_OK the solve had to jump onto the other branch of the hysteresis there and
-* failed (design notes, DC operating point).
+* failed (design notes, DC operating point at the crossings).
 XCH hold VDDL_OK cap_cmim w=3u l=3u  $ about seven times the gate node
-XMHS hold_src VBP VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ a fiftieth of the unit current
+XMHS hold_src VBP VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak against the solver's conductance
 XMHP hold ok_n hold_src VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMHN1 hold ok_n hold_mid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ two in series leak under XMHS at ff_hot
 XMHN2 hold_mid ok_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -4,7 +4,7 @@
 
 The divider is now thirteen equal rhigh units of 0.5 x 262 um (850 kOhm each at tt, 11.05 MOhm in all), four above the switched unit and eight below the tap. The rising trip sits at 13/8 of the comparator's trip at the tap and the falling one at 12/8, so the hysteresis is 7.7% of the rising trip, set by the ratio as before (8.3% with the old 33/36). The compensation capacitors, the comparator, the VREF gate, the floor and the output gate are unchanged, and so is the input pair's built-in offset.
 
-The hysteresis switch XMSW no longer takes its gate from VDDL_OK. Its gate (node hold) is coupled to VDDL_OK through XCH (cap_cmim 3 x 3 um) and held at DC by a source of about 0.1 nA from VBP (XMHS, 0.15/8 um) through XMHP, which conducts while ok_n is low. Two 0.15/0.13 um NMOS in series, gated by ok_n, pull it low while VDDL is absent.
+The hysteresis switch XMSW no longer takes its gate from VDDL_OK. Its gate (node hold) is coupled to VDDL_OK through XCH (cap_cmim 3 x 3 um) and held at DC by a fiftieth of the unit current from VBP (XMHS, 0.15/8 um) through XMHP, which conducts while ok_n is low. Two 0.15/0.13 um NMOS in series, gated by ok_n, pull it low while VDDL is absent.
 
 | Device | W/L (um) | Reason |
 |---|---|---|
