@@ -51,7 +51,7 @@ Estimated from the kit's PCell outlines as in the design notes (Cell area), with
 
 ## Figures
 
-Schematic of every block except the shifter array, which is the extracted layout built by `make layout` in this worktree. Before is the README's CI run of commit fb6b15c (the cells were the same at f3b3977, the base of this branch) unless a run is named. After is commit b415f41 of this branch, each run `signoff sim CONFIG BENCH --corner C --out build/runs/v4/...`, nominal devices unless samples are given.
+Schematic of every block except the shifter array, which is the extracted layout built by `make layout` in this worktree. Every row below stays met, and the hysteresis is about 3 mV smaller, as the 8/12 ratio sets. Before is the README's CI run of commit fb6b15c (the cells were the same at f3b3977, the base of this branch) unless a run is named. After is commit b415f41 of this branch, each run `signoff sim CONFIG BENCH --corner C --out build/runs/v4/...`, nominal devices unless samples are given.
 
 | Row | Bench | Before | After | Run (after) |
 |---|---|---|---|---|
@@ -60,8 +60,16 @@ Schematic of every block except the shifter array, which is the extracted layout
 | op_converge, crossings | op | 21 of 28 at ss_cold_wcs (`signoff sim crossings/flusi.toml op --corner ss_cold_wcs` at f3b3977 in this worktree), 0 of 28 at the other six (make crossings at 290861f) | 0 of 28 at each of the seven crossings | crossings/flusi.toml op, each crossing |
 | detector_rise | detector | 0.359 to 0.374 V | 0.3564 (ss_cold), 0.3616 (tt), 0.3714 V (ff_hot) | signoff/flusi.toml detector --samples 0 |
 | detector_fall | detector | at least 32.2 mV | 29.15 (ss_cold), 29.31 (tt), 29.61 mV (ff_hot) | same |
+| detector_rise_mismatch | detector, 30 samples | 0.344 to 0.390 V | 0.3450 to 0.3802 (tt), 0.3394 to 0.3774 (ss_cold), 0.3540 to 0.3893 V (ff_hot) | signoff/flusi.toml detector --samples 30 -j 2 |
+| detector_fall_mismatch | detector, 30 samples | at least 30.4 mV | 27.82 to 31.44 (tt), 27.47 to 32.19 (ss_cold), 27.98 to 31.45 mV (ff_hot) | same |
 | divider_lag | divider_step | 0.066 us (ff_hot) | 0.0139 (ss_cold), 0.0213 (tt), 0.0308 us (ff_hot) | signoff/flusi.toml divider_step |
 | standby_current | standby | 176.8 nA (ff_hot) | 73.9 (ss_cold), 95.7 (tt), 197.4 nA (ff_hot) | signoff/flusi.toml standby |
+| wake | supply | 0.31 us (worst corner) | 0.28 (tt), 0.29 (ss_cold), 0.27 us (ff_hot) | signoff/flusi.toml supply |
+| glitch | supply | 2.57% of VDDH (ss_cold) | 1.93% (tt), 2.62% (ss_cold), 1.52% (ff_hot) | same |
+| power_on | power_on | 14.85 (tt), 15.84 (ss_cold), 14.0 us (ff_hot) | 14.85 (tt), 15.85 (ss_cold), 14.0 us (ff_hot) | signoff/flusi.toml power_on |
+| vref_late | vref_late, 10 samples | 2.39% of VDDH (ss_cold) | 1.77% (tt), 2.56% (ss_cold), 0.97% (ff_hot) | signoff/flusi.toml vref_late |
+| vref_late_partial_vddl | vref_late, 10 samples | 2.44% of VDDH (ss_cold) | 1.80% (tt), 2.60% (ss_cold), 0.98% (ff_hot) | same |
+| detector_rise (signoff/vddl_detector.toml) | detector | no bench | 0.3616 (tt), 0.3564 (ss_cold), 0.3714 V (ff_hot) | signoff/vddl_detector.toml detector, schematic |
 
 divider_step also gave a rising decision of 0.445, 0.454 and 0.440 us and a clamp time of 0.80, 0.92 and 0.62 us at tt, ss_cold and ff_hot. These have no row. Note that the bench compares the tap with 22/36 of VDDL, the old ratio, so with 8/13 the lag reads about 5 ns short (the tap reaches 0.365 x 22/36 V at VDDL 0.3625 V on a 0.5 V/us ramp).
 
@@ -73,4 +81,6 @@ divider_step also gave a rising decision of 0.445, 0.454 and 0.440 us and a clam
 
 ## Open
 
+- Not run after the change: the crossings' divider_step, detector, vref_late and supply runs, and the model, system and pattern benches. The model fits its detector delays from the transistors, so its rows should be rerun before the change lands.
+- The bench divider_step still compares the tap with 22/36 of VDDL (about 5 ns of its lag, see above).
 - The detector is not drawn. Its configuration signoff/vddl_detector.toml now has the detector bench (benches/detector.sp, with bias_ref feeding it and the clamp on VDDL_OK), and its rows stay in signoff/pending until the layout exists.
