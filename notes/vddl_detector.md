@@ -18,7 +18,7 @@ The hysteresis switch XMSW no longer takes its gate from VDDL_OK. Its gate (node
 
 During ngspice's gmin steps every node takes a conductance G to ground. The string's nodes are megohm nodes, and each rhigh instance adds two more nodes of its own (the contact ends i1 and i2 of the kit's model), so the tap sags well below its ratio of VDDL. From G = 1 uS down, the bias runs and the comparator reads VDDL as absent. As G falls, the tap crosses the trip, and with the switch driven from VDDL_OK the hysteresis turns the crossing into a fold: the absent branch ends and the solve must jump onto the present one, with the tap, the comparator, the output gate and the switch all changing in one Newton step. At ss, 0 C with VDDH 1.32 V that jump failed.
 
-Fewer string nodes alone only moved the crossing to a higher G, and the fold was still there (Failures met). Holding the switch gate with a current far below the solver's conductance takes the switch out of the loop while G is large: the tap crosses the trip with the switch open, which is a steep but single-valued step, and the switch closes only when G has fallen below about 0.1 nS, with the tap already above the trip. In a transient, XCH moves hold with VDDL_OK at once, so the hysteresis acts as fast as before.
+Fewer string nodes alone only moved the crossing to a higher G, and the fold was still there (Failures met). Holding the switch gate with a current far below the solver's conductance takes the switch out of the loop while G is large: the tap crosses the trip with the switch open, which is a steep but single-valued step, and the switch closes only when G has fallen below about 0.03 nS, with the tap already above the trip. In a transient, XCH moves hold with VDDL_OK at once, so the hysteresis acts as fast as before.
 
 Detector alone with bias_ref and the clamp at ss, 0 C, VDDH 1.32 V, VDDL 0.45 V, res and cap wcs, solved with `.option gshunt=G` (scratch decks, schematic):
 
@@ -56,7 +56,7 @@ Schematic of every block except the shifter array, which is the extracted layout
 | Row | Bench | Before | After | Run (after) |
 |---|---|---|---|---|
 | op_converge | op | 0 of 28 at tt, ss_cold, ff_hot | 0 of 28 at tt, ss_cold, ff_hot | signoff/flusi.toml op, each corner |
-| op_converge_high_vddh (new) | op at VDDH 1.32 V | 21 of 28 at ss_cold_wcs, the same condition but hbt (run below) | 0 of 28 at ss_cold | signoff/flusi.toml op --corner ss_cold |
+| op_converge_high_vddh (new) | op at VDDH 1.32 V | not run; ss_cold_wcs, which differs only in the HBT corner, gave 21 of 28 (next line) | 0 of 28 at ss_cold | signoff/flusi.toml op --corner ss_cold |
 | op_converge, crossings | op | 21 of 28 at ss_cold_wcs (`signoff sim crossings/flusi.toml op --corner ss_cold_wcs` at f3b3977 in this worktree), 0 of 28 at the other six (make crossings at 290861f) | 0 of 28 at each of the seven crossings | crossings/flusi.toml op, each crossing |
 | detector_rise | detector | 0.359 to 0.374 V | 0.3564 (ss_cold), 0.3616 (tt), 0.3714 V (ff_hot) | signoff/flusi.toml detector --samples 0 |
 | detector_fall | detector | at least 32.2 mV | 29.15 (ss_cold), 29.31 (tt), 29.61 mV (ff_hot) | same |
