@@ -19,9 +19,9 @@ xclamp 0 vddl_ok iso pre_n vddh 0 iso_clamp
 .tran 10n 45u
 
 * DIVIDER LAG
-* The tap is compared with 22/36 of VDDL, its ratio while VDDL_OK is low, at the design trip of 0.365 V.
+* The tap is compared with 8/13 of VDDL, its ratio while VDDL_OK is low, at the design trip of 0.365 V.
 .meas tran vddl_at_trip when v(vddl)=0.365 rise=1
-.meas tran tap_at_trip when v(xdetector.tap)={0.365*22/36} rise=1
+.meas tran tap_at_trip when v(xdetector.tap)={0.365*8/13} rise=1
 .meas tran lag_us param='(tap_at_trip-vddl_at_trip)*1e6'
 
 * DECISIONS
