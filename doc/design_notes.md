@@ -305,6 +305,25 @@ The shift is the largest change of any output's 50% crossing against the referen
 
 On the system bench at ss_cold the 198 output edges moved by at most 0.60 ns against the sign-off options (293 s of CPU against 77 s), and VDDL_OK's edges by under 0.1 ns.
 
+### Cuts for the CI time
+
+The CI run of commit fb6b15c took 38 minutes. Under its load energy at tt took 11.3 minutes and pattern at ss_cold 11.0. We timed single runs of the longest benches on the bank with the extracted array (`signoff sim -j 1 --samples 0 signoff/flusi.toml BENCH --corner C`, against a scratch configuration with the changed deck, 2026-12-23, commits f3b3977 to 7404c8c). The other helpers' runs shared the machine, so the times are wall-clock and only roughly comparable, but each pair ran side by side.
+
+| Bench | Corner | Change | Before (s) | After (s) | Figure before | Figure after |
+|---|---|---|---|---|---|---|
+| energy | tt | inputs start 2 us after the operating point instead of 20 us, 5 cycles before the 10 counted instead of 10 and 20, 5 ns maximum step | 628 | 197 | 102.39 fJ | 102.34 fJ |
+| supply | ss_cold | 10 ns maximum step instead of 1 ns | 348 | 67 | glitch 2.5673%, wake 0.31 us | glitch 2.5677%, wake 0.31 us |
+| supply | ff_hot | same | 419 | 61 | glitch 1.4705%, wake 0.31 us | glitch 1.4718%, wake 0.31 us |
+| power_on | ss_cold | 20 ns and 50 ns maximum steps instead of 2 ns and 10 ns | 326 | 127 | 15.838 us | 15.837 us |
+| power_on | tt | same | 90 | 94 | 14.85 us | 14.85 us |
+| delay | ss_cold | 1 ns maximum step instead of 0.2 ns | 152 | 113 | 10.344 ns | 10.344 ns |
+| delay | ff_hot | same | 168 | 126 | 2.287 ns | 2.287 ns |
+| delay | ss_cold | reltol 1e-3 as well | 113 | 80 | 10.344 ns | 10.337 ns |
+| delay | tt | both | | 86 | 4.05 ns (CI run of fb6b15c) | 4.040 ns |
+| pattern | ss_cold | 20 ns maximum step instead of 5 ns | 666 | 626 | 0 errors, 33490 time points | 0 errors, 27118 time points |
+
+The energy with 20 us of settling and the 5 ns step alone was 102.34 fJ as well (330 s), so the bias settles in the operating point and the shorter start moves nothing. On the pattern bench every one of the 103 output edges at ss_cold stayed within 0.17 ns of the run with the 5 ns step (0.15 ns with 20 ns, 0.17 ns with 10 ns), against delays of 27 ns and more there. Its time per point rose under the load of that pair, so the saving shows in the time points rather than in the seconds. A default chgtol (1e-14 instead of the sign-off's 1e-16) stopped the pattern run at ss_cold with 'timestep too small' at ok_n after 11.5 us, so it was not kept.
+
 The op bench (20 DC solves a corner on the extracted array) ran for 39 s at tt, 107 s at ss_cold and 36 s at ff_hot, one ngspice run each (`signoff sim -j 3 signoff/flusi.toml op`, 109 s in all). Each solve that falls back costs about 14 s, almost all of it in the failed gmin and source stepping, since the deck cuts ngspice's transient fallback to 1 ns.
 
 ## Extracted wiring
