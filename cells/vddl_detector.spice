@@ -27,16 +27,23 @@ XRD13 d12 VSS VSS rhigh w=0.5u l=330u
 XMSW seg hold tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 1.07 MOhm
 
 * HYSTERESIS GATE
-* XCH carries each edge of VDDL_OK onto the switch gate, and XMHS holds it high at DC with a
-* fiftieth of the unit current. The DC solver's gmin steps pull the weakly held gate low, so the switch stays open
-* while the tap crosses the trip, and closes only once the tap lies above it. With the switch
-* driven from VDDL_OK the solve had to jump onto the other branch of the hysteresis there and
-* failed (design notes, DC operating point at the crossings).
-XCH hold VDDL_OK cap_cmim w=3u l=3u  $ about seven times the gate node
+* XCH carries each rising edge of VDDL_OK onto the switch gate, and XMHS holds it high at DC with
+* a fiftieth of the unit current. The DC solver's gmin steps pull the weakly held gate low, so the
+* switch stays open while the tap crosses the trip, and closes only once the tap lies above it.
+* With the switch driven from VDDL_OK the solve had to jump onto the other branch of the
+* hysteresis there and failed (design notes, DC operating point at the crossings).
+* The pull-down and the hold source switch on ok_b, one gate after VDDL_OK, and XCH sees ok_d,
+* one gate later still, so the pull-down is off before the edge reaches the gate. Gated from
+* ok_n, the pull-down was still on while VDDL_OK rose and took the edge away at tt and ff_hot.
+XMBP ok_b VDDL_OK VDDH VDDH sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ l=0.25u leaks a third of the 0.13u device at ff_hot
+XMBN ok_b VDDL_OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDP ok_d ok_b VDDH VDDH sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN ok_d ok_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCH hold ok_d cap_cmim w=3u l=3u  $ about seven times the gate node
 XMHS hold_src VBP VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak against the solver's conductance
-XMHP hold ok_n hold_src VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMHN1 hold ok_n hold_mid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ two in series leak under XMHS at ff_hot
-XMHN2 hold_mid ok_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHP hold ok_b hold_src VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHN1 hold ok_b hold_mid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ two in series leak under XMHS at ff_hot
+XMHN2 hold_mid ok_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DIVIDER COMPENSATION
 * Capacitive divider at the tap, sized above the inverse resistor ratio to carry the
