@@ -6,25 +6,25 @@
 * Thirteen equal rhigh units, four above the switched one and eight below the tap. The DC
 * solver adds a conductance at each string node during its gmin steps, and a string of fewer
 * units sags less under it.
-XRD01 VDDL d01 VSS rhigh w=0.5u l=330u  $ 1.07 MOhm at tt, about 60 nA for the string at ff_hot and 0.5 V, which keeps standby under 200 nA there
-XRD02 d01 d02 VSS rhigh w=0.5u l=330u
-XRD03 d02 d03 VSS rhigh w=0.5u l=330u
-XRD04 d03 seg VSS rhigh w=0.5u l=330u
-XRD05 seg tap VSS rhigh w=0.5u l=330u
-XRD06 tap d06 VSS rhigh w=0.5u l=330u
-XRD07 d06 d07 VSS rhigh w=0.5u l=330u
-XRD08 d07 d08 VSS rhigh w=0.5u l=330u
-XRD09 d08 d09 VSS rhigh w=0.5u l=330u
-XRD10 d09 d10 VSS rhigh w=0.5u l=330u
-XRD11 d10 d11 VSS rhigh w=0.5u l=330u
-XRD12 d11 d12 VSS rhigh w=0.5u l=330u
-XRD13 d12 VSS VSS rhigh w=0.5u l=330u
+XRD01 VDDL d01 VSS rhigh w=0.5u l=340u  $ 1.1 MOhm at tt, about 58 nA for the string at ff_hot and 0.5 V, which keeps standby under 200 nA there
+XRD02 d01 d02 VSS rhigh w=0.5u l=340u
+XRD03 d02 d03 VSS rhigh w=0.5u l=340u
+XRD04 d03 seg VSS rhigh w=0.5u l=340u
+XRD05 seg tap VSS rhigh w=0.5u l=340u
+XRD06 tap d06 VSS rhigh w=0.5u l=340u
+XRD07 d06 d07 VSS rhigh w=0.5u l=340u
+XRD08 d07 d08 VSS rhigh w=0.5u l=340u
+XRD09 d08 d09 VSS rhigh w=0.5u l=340u
+XRD10 d09 d10 VSS rhigh w=0.5u l=340u
+XRD11 d10 d11 VSS rhigh w=0.5u l=340u
+XRD12 d11 d12 VSS rhigh w=0.5u l=340u
+XRD13 d12 VSS VSS rhigh w=0.5u l=340u
 
 * HYSTERESIS
 * Shorting one unit once VDDL_OK is high raises the ratio from 8/13 to 8/12, so the falling trip
 * sits 7.7% below the rising one at every corner. A switch in series with the input would leave
 * the gate floating for a moment at each change.
-XMSW seg hold tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 1.07 MOhm
+XMSW seg hold tap VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a few kOhm against 1.1 MOhm
 
 * HYSTERESIS GATE
 * XCH carries each rising edge of VDDL_OK onto the switch gate, and XMHS holds it high at DC with

@@ -556,3 +556,72 @@ what covers each case, with figures from runs made afterwards.
      - low
      - Made consistent (MN3's source, XMNI's drain).
      - Text only.
+
+Review of the shrunk bias and detector
+--------------------------------------
+
+bias_ref and vddl_detector were shrunk before they were drawn: the bias
+resistor became rhigh with a smaller loop capacitor, and the divider became
+thirteen units whose hysteresis switch has a gate node of its own. A reviewer
+who had no part in the change read only the specification, the plan, the
+sections Detector and bias and Rows added by the project of
+doc/architecture_changes.md, and the cells, and ran each case on the schematic
+(extracted shifter array and iso_clamp) with the project's benches or scratch
+decks. It found no fault in the bias: start-up at ss and ff, 0 and 85 C, with
+1 us and 100 us VDDH ramps, BIAS_OK up 0.08 to 2.9 us after VDDH at 90% and
+the start-up device off afterwards; a restart after VDDH dips to 0, 0.3 and
+0.5 V for 20 us; the loop's ringing at every corner (at most 8.1e-4%). The
+divider lag (at most 0.059 us), the wake (at most 0.42 us), the trips over 30
+samples a corner, the hold node's DC level against the leakage of its
+pull-down at ff, 85 C (11 mV under VDDH) and the bank's DC solve at every
+corner and at VDDH 1.32 V at ss_cold were sound too. It did not run the sf and
+fs crossings, the ripple and VREF-late cases with mismatch, start-up with a
+late VREF, VDDH steps over 20 mV, or anything on the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The hysteresis gate missed the rising edge of VDDL_OK at tt and
+       ff, 85 C. Its pull-down was gated from ok_n, which was still near
+       0.5 V while the output gate switched VDDL_OK, so the pull-down drained
+       the charge that the coupling capacitor put on the gate. At ff, 85 C
+       the gate reached 0.34 V at the edge (0.94 V at ss, 0 C) and needed
+       about 29 us on the hold source alone, so the switch stayed open. With
+       VDDL 8 mV above the rising trip and 12 mV of 100 kHz ripple from 9 us
+       after the trip, less than the 29.6 mV hysteresis, VDDL_OK fell every
+       10 us, 55 edges in 300 us, and each fall collapsed and re-woke the
+       bank through the clamp.
+     - high
+     - The pull-down and the hold source now switch on ok_b, an inverter of
+       VDDL_OK, and the coupling capacitor hangs on ok_d, a second inverter,
+       so the pull-down is off before the edge reaches the gate. The gate
+       now stands at 1.12 V 10 ns after VDDL_OK rises at ff, 85 C, and the
+       same ripple case gives one edge at every corner (scratch copies of
+       the reviewer's decks).
+     - Row hysteresis_ripple (bench hysteresis, every corner): VDDL_OK edges
+       with VDDL parked 8 mV above the corner's own rising trip and the same
+       ripple, exactly one. The circuit before the fix gave 3 edges at tt and
+       55 at ff_hot on this bench, the fixed one 1 at each corner
+       (`signoff sim signoff/flusi.toml hysteresis`). Mismatch is not run on
+       this row.
+   * - 41
+     - The hysteresis was armed while VREF was late: with VREF absent the
+       comparator reads VDDL present, ok_n went low and the hold source
+       closed the switch although VDDL_OK was held low by the floor gate.
+       At ff, 85 C with VDDL parked at 0.355 V, between the two trips,
+       VDDL_OK rose about 4 us after VREF arrived, so in that sequence the
+       rising trip became the falling trip (about 0.31 V at worst, inside
+       the 0.30 to 0.43 V window).
+     - low
+     - The same change: the gate now follows VDDL_OK itself, not the
+       comparator. In the reviewer's deck with the fixed cell VDDL_OK stays
+       low.
+     - The scratch deck above only. Row vref_late_partial_vddl parks VDDL at
+       0.1 and 0.25 V, below the falling trip, so no row holds this case.

@@ -25,10 +25,10 @@ The bank follows the plan (the Flusi architecture, revised after its first desig
 | Built-in offset | none | input pair 2:1 (tap side two units), about 21 mV of offset towards "VDDL absent" | With VDDL and VREF both at 0 V the comparator must read absent for either sign of its random offset. |
 | VDDL floor | none | a long NMOS gated by VDDL forces VDDL_OK low while VDDL is below about 0.03 V (ff, 85 C) to 0.2 V (ss, 0 C) | At VDDL = VREF = 0 V the input pair has no headroom and the built-in offset alone no longer decides. |
 | VREF gate | none | a second PMOS pair compares VREF with VSS, with four units on VREF against one on VSS and a mirrored sink on the VREF side. Its threshold lies between 45 and 125 mV at every corner and in ten mismatch samples. Its output vref_ok drives an NMOS in series with the floor device, so VDDL_OK stays low until VREF is present and for about 4 us more. It draws 5.5 nA at ff, 85 C. | With VREF late and VDDL between the floor and the trip window, the tap lies above VREF and the comparator reads VDDL present. Without the gate VDDL_OK rose to VDDH with VDDL parked at 0.25 V at every corner (review case 15). |
-| Divider | rhigh or rppd string, compensated | 13 equal rhigh units of 0.5 x 330 um (1.07 MOhm each at tt), tap at 8/13, hysteresis by shorting one unit once VDDL_OK is high (8/12), MIM capacitors at the tap in the inverse ratio | Both trips are set by a ratio, and rhigh's temperature coefficient cancels in it. The first cut had 36 units of 131 um, whose megohm nodes sagged under the conductance that the DC solver adds at every node during its gmin steps. Thirteen units sag less, and 330 um keeps the bank's standby current at ff, 85 C under 200 nA with the rhigh bias (199.1 nA, against 214.5 nA with 262 um). The string is estimated at about 4,600 um2 with the capacitors over it. |
+| Divider | rhigh or rppd string, compensated | 13 equal rhigh units of 0.5 x 340 um (1.1 MOhm each at tt), tap at 8/13, hysteresis by shorting one unit once VDDL_OK is high (8/12), MIM capacitors at the tap in the inverse ratio | Both trips are set by a ratio, and rhigh's temperature coefficient cancels in it. The first cut had 36 units of 131 um, whose megohm nodes sagged under the conductance that the DC solver adds at every node during its gmin steps. Thirteen units sag less, and 340 um keeps the bank's standby current at ff, 85 C under 200 nA with the rhigh bias and the hysteresis gate's two inverters (198.3 nA, against 214.5 nA with 262 um). The cell is estimated at about 4,750 um2 with the capacitors over the string. |
 | Bias loop | self-biased nA reference, rppd | PTAT loop, NMOS pair 1:4 built from stacks of eight short devices, PMOS mirror, 7.8 MOhm of rhigh in eight 0.5 x 330 um units, a 12 x 12 um MIM (0.22 pF) on the NMOS gate | lv NMOS matches poorly at nA, so the pair gets the large gate area. The first cut had 8 MOhm of rppd (15,750 um of bar, about 11,800 um2 folded). rhigh needs a fifth of the squares, and its -2300 ppm/K and wider corner spread move the branch current to 5.5 nA at ss, 0 C and 14.0 nA at ff, 85 C (7.2 and 10.8 nA with rppd). The length trades the VREF gate's delay at ss, 0 C (power_on) against the standby current at ff, 85 C. The smaller string has less self-capacitance, so a quarter of the former capacitor damps the loop, and both MIM capacitors lie over the string. The cell is estimated at about 2,300 um2. |
 | Bias start-up flag | not given | XMS1, which charges BIAS_OK from the loop, is a quarter of the branch device (0.5/2 um), and BIAS_OK's capacitor a quarter of its area (3 x 3 um) | In the DC solve's gmin steps the loop passes through a starved state. A full copy of the branch current held BIAS_OK high there, so the start-up device stayed off and the solve had to jump to the running loop, which failed at ss, 0 C. A quarter copy reads the starved loop as not running. |
-| Hysteresis switch gate | not given | the switch that shorts the unit takes its gate from a node of its own: a 3 x 3 um MIM couples each edge of VDDL_OK onto it, a 0.15/8 um PMOS on VBP (about a fiftieth of the unit current) holds it high through a switch gated by ok_n, and two 0.15/0.13 um NMOS in series gated by ok_n hold it low while VDDL is absent | With the gate on VDDL_OK the DC solve failed at ss, 0 C with VDDH 1.32 V (21 of 28 solves): as the solver's added conductance fell, the tap crossed the trip, and the hysteresis turned the crossing into a fold, so the tap, the comparator, the output gate and the switch had to change in one Newton step. The weak hold current cannot hold the gate against the solver's conductance, so the switch stays open until the tap already lies above the trip, and in a transient the capacitor moves the gate within 1 ns of VDDL_OK. |
+| Hysteresis switch gate | not given | the switch that shorts the unit takes its gate from a node of its own: a 3 x 3 um MIM couples each edge of ok_d onto it, a 0.15/8 um PMOS on VBP (about a fiftieth of the unit current) holds it high through a switch gated by ok_b, and two 0.15/0.13 um NMOS in series gated by ok_b hold it low while VDDL is absent; ok_b is an inverter of VDDL_OK and ok_d an inverter of ok_b | With the gate on VDDL_OK the DC solve failed at ss, 0 C with VDDH 1.32 V (21 of 28 solves): as the solver's added conductance fell, the tap crossed the trip, and the hysteresis turned the crossing into a fold, so the tap, the comparator, the output gate and the switch had to change in one Newton step. The weak hold current cannot hold the gate against the solver's conductance, so the switch stays open until the tap already lies above the trip, and in a transient the capacitor moves the gate with VDDL_OK. The pull-down turns off one gate after VDDL_OK rises and the capacitor's edge comes one gate later, so the gate takes the whole edge (1.12 V 10 ns after VDDL_OK at ff, 85 C). With the pull-down on ok_n it was still on during the edge, and the hysteresis was lost for tens of us at tt and ff, 85 C (review of the shrunk bias and detector, case 40). |
 
 ## Interfaces
 

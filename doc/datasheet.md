@@ -40,12 +40,12 @@ The top level is the subcircuit `flusi_bank` in cells/flusi_bank.spice. The Veri
 | VREF | | 0.200 | | V |
 | Output load (per bit) | | 20 fF and one sg13g2_buf_1 | | |
 | Input toggle rate, VDDL 0.45 V | | | 5 | MHz |
-| Input toggle rate, VDDL 0.5 V | | | 8 | MHz |
+| Input toggle rate, VDDL 0.5 V | | | 20 | MHz |
 | Input toggle rate, VDDL 0.6 to 1.0 V, nominal devices | | | 10 | MHz |
 
 The characterisation drives each input from an sg13g2_inv_1 on VDDL and feeds VREF through 10 kOhm.
 
-The toggle rates are the highest at which every bit followed every edge, on the extracted array driven by sg13g2_inv_1, with 20 mismatch samples at each of ss, sf and fs, 0 C, VDDH 1.32 V (`make toggle TOGGLE_SAMPLES=20` on 2026-12-22 at commit 290861f; design notes, Toggle rate). At VDDL 0.45 V one bit lost two edges at 6.4 MHz. At 0.5 V, 16 MHz followed at ss and sf, but the search stopped on a simulator failure in one sf sample before it reached fs, so this datasheet gives the 8 MHz that every corner and sample followed. Above 0.5 V the toggle search has not been run. There the model bench's characterisation of the CI run named under Electrical characteristics toggles all eight bits at 10 MHz at VDDL 0.6, 0.8 and 1.0 V at tt, ss_cold and ff_hot and two temperatures each, with nominal devices only, and every output followed (row model_edges), which is what the last row of the table rests on.
+The toggle rates are the highest at which every bit followed every edge, on the extracted array driven by sg13g2_inv_1, with 20 mismatch samples at each of ss, sf and fs, 0 C, VDDH 1.32 V (`make toggle TOGGLE_SAMPLES=20` on 2026-12-22 at commit 290861f; design notes, Toggle rate). At VDDL 0.45 V one bit lost two edges at 6.4 MHz. At 0.5 V the first search stopped on a simulator failure in one sf sample at 16 MHz, which the tighter truncation control of the yield bench removed. With it, 20 MHz followed at every corner and sample, and 25 MHz lost one edge at ss (design notes, Toggle rate, runs of 2026-12-23). Above 0.5 V the toggle search has not been run. There the model bench's characterisation of the CI run named under Electrical characteristics toggles all eight bits at 10 MHz at VDDL 0.6, 0.8 and 1.0 V at tt, ss_cold and ff_hot and two temperatures each, with nominal devices only, and every output followed (row model_edges), which is what the last row of the table rests on.
 
 Two rows are not met inside these ranges (Not met or not built). At slow silicon and 0 C with VDDL 0.45 V the delay under mismatch is up to 39.8 ns against 25 ns, set by the falling input, and every bit still follows its input there at the rates above. At VDDL 1.0 V and ff, 85 C each input loads the core with 6.3 fF against 5 fF.
 

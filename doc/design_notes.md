@@ -274,6 +274,22 @@ scripts/toggle_rate.py (`make toggle`) searches for the highest input toggle rat
 | ss_cold_wcs | 0.5 | 16 | every edge followed, least slack 11.1 ns, worst delay 12.49 ns | 906 |
 | sf_cold | 0.5 | 16 | sample 10 stopped with 'timestep too small'; the other 19 followed every edge | not counted |
 
+The yield bench now runs at trtol=1 with ngspice's default reltol and the same step grid. On the stopped sample (sample 10 at sf_cold, VDDL 0.5 V, 16 MHz, a copy of its run folder run by ngspice alone) trtol 1, 2 and 3 each followed every edge with 24.0 ns of slack, and the worst delay differed by under 0.01 ns between them. On sample 1 of the same run the CPU time was 47 s at trtol=7, 65 s at 3 and 85 s at 1, with the worst delay at 6.452, 6.451 and 6.453 ns. We kept trtol=1, the sign-off's own value, at 1.8 times the cost, because trtol=3 is shown on two samples only.
+
+We then closed the search at VDDL 0.5 V with the changed bench, twenty samples a corner (`signoff sim -j 2 crossings/flusi.toml yield --corner C --samples 20 --at half_ns=H --at vddl=0.5`, 2026-12-23, commits 7404c8c to 75fefac, which leave the array and the bench unchanged):
+
+| Corner | Rate (MHz) | Result (20 samples) | Least slack (ns) | Wall time (s) |
+|---|---|---|---|---|
+| sf_cold | 16 | every edge followed | 22.2 | 734 |
+| fs_cold | 16 | every edge followed | 25.7 | 524 |
+| ss_cold_wcs | 16 | every edge followed | 11.1 | 619 |
+| ss_cold_wcs | 20 | every edge followed | 4.7 | 586 |
+| sf_cold | 20 | every edge followed | 16.0 | 552 |
+| fs_cold | 20 | every edge followed | 19.4 | 508 |
+| ss_cold_wcs | 25 | 1 edge did not follow, in sample 7 | | 608 |
+
+The highest rate at VDDL 0.5 V is therefore 20 MHz. The grid's next rate, 25 MHz, lost one edge at ss_cold_wcs.
+
 The search before the input-path change, with six samples, gave 6.4 MHz at VDDL 0.45 V and 25 MHz at 0.5 V, and twenty samples at ss_cold_wcs then moved both one grid step down, to 5 and 16 MHz, through bit 5 of sample 7. With twenty samples at every corner the answer at 0.45 V is again 5 MHz: at 6.4 MHz bit 5 of sample 7 lost two edges, its first and its fifth, both falling.
 
 ## Bench run time
