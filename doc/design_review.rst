@@ -625,3 +625,31 @@ late VREF, VDDH steps over 20 mV, or anything on the layout.
        low.
      - The scratch deck above only. Row vref_late_partial_vddl parks VDDL at
        0.1 and 0.25 V, below the falling trip, so no row holds this case.
+   * - 42
+     - The bank's standby current at ff, 85 C, VDDL 0.5 V came to 199.1 nA,
+       0.9 nA under the plan's 200 nA target, and the hysteresis gate's two
+       inverters of case 40 took it to 200.0 nA.
+     - low
+     - The divider units went from 330 to 340 um, which gives 198.3 nA and a
+       divider lag of 0.063 us at ff_hot (limit 0.3 us). Standby was not run
+       with mismatch.
+     - Row standby_current (300 nA) at every corner, and row divider_lag.
+   * - 43
+     - With VDDL absent (STBY high, inputs low, ff, 85 C) the bank draws
+       133.6 nA from VDDH, against 106.2 nA with VDDL present, and about
+       2.7 nA flows back into the VDDL source. A floating power-gated VDDL
+       would be lifted by it. The path was not traced.
+     - low
+     - None yet. 133.6 nA is inside the plan's 200 nA for the current with
+       VDDL absent. The return current into VDDL stays open.
+     - No row. The reviewer's run of the standby bench with VDDL at 0 V
+       (the bench's own figure script refuses that case, so the figure was
+       read from its waveform file).
+   * - 44
+     - power_on at ss_cold rose from 15.84 to 17.2 us against 20 us, because
+       the VREF gate's delay grows with the lower bias current of the rhigh
+       resistor at ss, 0 C.
+     - low
+     - None. The bias resistor's length was chosen between this margin and
+       the standby current at ff, 85 C (design notes, Bias reference shrink).
+     - Row power_on at every corner.
