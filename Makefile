@@ -104,7 +104,10 @@ lvs: build/gds/shifter_array.gds
 	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/shifter_array.gds --netlist=build/lvs/shifter_array.cdl \
 		--topcell=shifter_array --run_dir=build/lvs/run
 
-layout-png: doc/shifter_array.png
+layout-png: doc/shifter_array.png doc/iso_clamp.png
 
 doc/shifter_array.png: build/gds/shifter_array.gds scripts/layout_png.py
-	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/shifter_array.gds $@ --width 2400 --height 300
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 2400 --height 300
+
+doc/iso_clamp.png: build/gds/iso_clamp.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800 --height 400
