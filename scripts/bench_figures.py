@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from waves import WaveError, Waves, band, data_lines, crossings, first_crossing, integral, settled_from, wrong_way
+from waves import (WaveError, Waves, band, crossings, data_lines, first_crossing, integral, print_figures, run_folder,
+                   settled_from, wrong_way)
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 BITS = 8
@@ -129,20 +129,13 @@ def main(argv=None):
                         help="expected output levels of the static input pattern")
     args = parser.parse_args(argv)
 
-    folder = args.dir
-    if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("bench_figures: SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
-
     try:
+        folder = run_folder(args.dir)
         found = figures(args.bench, folder, args.levels)
     except WaveError as error:
         print(f"bench_figures: {error}", file=sys.stderr)
         return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from waves import WaveError, Waves, crossings, first_crossing, settled_from
+from waves import WaveError, Waves, crossings, first_crossing, print_figures, run_folder, settled_from
 
 SETTLED_SHARE = 0.1             # last part of a window whose mean is taken as its final level
 EDGE_GUARD = 0.01               # part of a window left out before the next step's edge
@@ -95,20 +94,13 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, help="folder of the waveform files (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    folder = args.dir
-    if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("bias_figures: SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
-
     try:
+        folder = run_folder(args.dir)
         found = figures(args.bench, folder)
     except WaveError as error:
         print(f"bias_figures: {error}", file=sys.stderr)
         return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -166,3 +167,17 @@ def wrong_way(values, level):
 
 def integral(times, values):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def run_folder(folder):
+    """The folder that holds a run's files: the one given, else signoff's $SIGNOFF_DIR."""
+    if folder is not None:
+        return folder
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise WaveError("SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def print_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
