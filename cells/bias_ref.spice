@@ -41,8 +41,4 @@ XCS BIAS_OK VSS cap_cmim w=3u l=3u  $ holds BIAS_OK low while VDDH ramps; a quar
 * one, so a quarter of the former capacitor still damps the loop, and the current settles sooner
 * after start-up.
 XCN vbn VSS cap_cmim w=12u l=12u
-
-* estimated wire loads
-Cw_vbp VBP VSS 2f
-Cw_vbn vbn VSS 2f
 .ends bias_ref
