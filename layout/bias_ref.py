@@ -204,7 +204,7 @@ def draw_bias():
     cs_top, cs_bottom = draw_cap(top, 3, *CS_AT, top_via=3.0)
 
     # NMOS ROW
-    # dummy, XMN2, XMN1, dummy; top edges in line so one poly bar takes every gate
+    # dummy, XMN2, XMN1, dummy, aligned at the top for one gate bar
     dummy_n8 = Device(top, "nmos", 8, 0.13, N_FIRST, N_TOP - 8)
     xmn2 = stack_row(top, 8, N_FIRST + 1.2, N_TOP - 8)
     x_mn1 = xmn2[-1].right.right + 0.5
@@ -221,7 +221,8 @@ def draw_bias():
         x = pmos[-1].right.right + 0.5
     dummy_p2a, xmp1, xmp2, xms1, dummy_p05, xms3 = pmos
 
-    # one pSD over the row, since the gaps between the devices' own are under the notch rule
+    # One pSD box covers the row, because the gaps between the PCells' own pSD are under the
+    # notch rule.
     x_psd = dummy_p2a.left.left - 0.25
     box(top, "pSD", x_psd, P_BOTTOM - 0.3, xmp2.right.right + 0.25, P_BOTTOM + 2.3)
     box(top, "pSD", x_psd, P_BOTTOM - 0.3, xms3.right.right + 0.25, P_BOTTOM + 0.8)
