@@ -56,8 +56,9 @@ signoff/flusi.toml now names build/gds/bias_ref.gds, so the bank's benches simul
 | standby_current | `signoff sim -j 1 signoff/flusi.toml standby --corner ff_hot` | at most 300 nA | 198.86 nA | 199.10 nA |
 | bias_loop | `signoff sim -j 1 signoff/flusi.toml bias_loop --corner tt` | at most 10% | 0.00041% | 0.00070% |
 | op_converge, op_converge_high_vddh | `signoff sim -j 1 signoff/flusi.toml op --corner ss_cold --samples 0` | 0 failed solves | 0 of 28 at VDDH 1.08 V and 0 of 28 at 1.32 V | the same |
+| function_typical, function | `signoff sim -j 1 signoff/flusi.toml system --corner tt` | 0 errors | 0 errors | not run |
 
-The power_on figure comes from the 100 us ramp (17.203 against 17.202 us), where the VREF wait sets it. In bias_loop the 20 mV steps of VDDH kick vbn by +0.850 and -0.846 mV (+0.790 and -0.787 mV with the schematic bias), and vbn swings back by less than 0.001% of that. Standby stays under the plan's 200 nA target at ff_hot. The whole bank configuration was not run.
+The power_on figure comes from the 100 us ramp (17.203 against 17.202 us), where the VREF wait sets it. In bias_loop the 20 mV steps of VDDH kick vbn by +0.850 and -0.846 mV (+0.790 and -0.787 mV with the schematic bias), and vbn swings back by less than 0.001% of that. Standby stays under the plan's 200 nA target at ff_hot. The system bench at tt (power-up, wake, pattern, standby and collapse) ran with the extracted bias only. The whole bank configuration was not run.
 
 ## Failures met
 
