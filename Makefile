@@ -104,10 +104,13 @@ lvs: build/gds/shifter_array.gds
 	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/shifter_array.gds --netlist=build/lvs/shifter_array.cdl \
 		--topcell=shifter_array --run_dir=build/lvs/run
 
-layout-png: doc/shifter_array.png doc/iso_clamp.png
+layout-png: doc/shifter_array.png doc/iso_clamp.png doc/bias_ref.png
 
 doc/shifter_array.png: build/gds/shifter_array.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 2400 --height 300
 
 doc/iso_clamp.png: build/gds/iso_clamp.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800 --height 400
+
+doc/bias_ref.png: build/gds/bias_ref.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 360 --height 760
