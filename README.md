@@ -78,6 +78,12 @@ The shifter array is drawn by layout/shifter_array.py (`make layout`, into build
 
 Bit 3, which the delay bench starts from the drifted state of a long low, is the slowest bit. The other seven lie within 0.015 ns of each other. doc/shifter_array.png shows the array (`make layout-png`).
 
+bias_ref is drawn by layout/bias_ref.py in 33.2 x 71.0 um. Its source resistor takes the lower 56 um as 48 rhigh bars of 0.5 x 55 um joined by Metal1 at alternate ends, with the loop capacitor XCN and BIAS_OK's capacitor XCS over it. Above the string lie the VSS rail, the NMOS row (a dummy, the eight series devices of the 1:4 pair's wide side, the eight of its narrow side and a dummy, one poly bar on all sixteen gates), the PMOS row in its own NWell (a dummy, the two mirror devices, the start-up copy and a dummy, one poly bar on VBP) and the VDDH rail. doc/bias_ref.png shows it.
+
+iso_clamp is drawn by layout/iso_clamp.py as seven gate columns, each a PMOS over an NMOS on one poly gate, between a VSS rail at the bottom and a VDDH rail at the top, with the signals on two Metal2 tracks across the gap. doc/iso_clamp.png shows it.
+
+vddl_detector is not drawn yet (signoff/pending).
+
 ## Ports
 
 The top level is `flusi_bank` (cells/flusi_bank.spice), with this port order: `IN0 .. IN7 OUT0 .. OUT7 STBY VREF VDDL_OK VDDH VDDL VSS`.
@@ -95,7 +101,7 @@ VDDL_OK waits for VREF, so the always-on domain must deliver VREF in time (revie
 
 - VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V. A slower VREF edge with VDDL parked just below the trip window can release the clamp.
 - VREF is present at least 5 us before VDDL starts to rise, for the wake time.
-- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time. VDDL_OK follows VREF by about 4 us.
+- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time. VDDL_OK follows VREF by about 6 us at ss, 0 C.
 
 ## Cells
 
@@ -103,9 +109,9 @@ VDDL_OK waits for VREF, so the always-on domain must deliver VREF in time (revie
 |---|---|
 | shifter_slice | one bit: INV_L1, coupling capacitor, mirror, keeper, standby switch, PRE_N devices, plate short, NOR output driver |
 | shifter_array | eight slices, drawn by layout/shifter_array.py |
-| bias_ref | self-biased PTAT reference on VDDH with its start-up device and a BIAS_OK flag |
-| vddl_detector | rhigh divider with switched-tap hysteresis, a PMOS-input comparator on VDDH against VREF, and a gate that holds VDDL_OK low until VREF is present |
-| iso_clamp | ISO = STBY or not VDDL_OK, PRE_N = VDDL_OK, buffered for eight slices |
+| bias_ref | self-biased PTAT reference on VDDH with 7.8 MOhm of rhigh, its start-up device and a BIAS_OK flag, drawn by layout/bias_ref.py |
+| vddl_detector | thirteen-unit rhigh divider with switched-tap hysteresis, whose switch gate is coupled to VDDL_OK and held weakly at DC, a PMOS-input comparator on VDDH against VREF, and a gate that holds VDDL_OK low until VREF is present |
+| iso_clamp | ISO = STBY or not VDDL_OK, PRE_N = VDDL_OK, buffered for eight slices, drawn by layout/iso_clamp.py |
 | nmos_stack | eight short NMOS in series, used as the NMOS pair of bias_ref and the mirrors of vddl_detector |
 | flusi_bank | top level |
 
@@ -127,9 +133,9 @@ The project needs:
 |---|---|
 | `make` | the whole-sequence bench (power-up, wake, pattern, standby, collapse) at the typical corner |
 | `make check` | the tests, `signoff run` on every configuration in signoff/, and the list of open items; this is what CI runs |
-| `make layout` | draws the shifter array into build/gds/shifter_array.gds; `make check` does this first |
+| `make layout` | runs every script in layout/ into build/gds/ (the shifter array, bias_ref and iso_clamp); `make check` does this first |
 | `make lvs` | the kit's own KLayout LVS on the drawn array, in build/lvs/ |
-| `make layout-png` | doc/shifter_array.png from the GDS |
+| `make layout-png` | doc/shifter_array.png, doc/bias_ref.png and doc/iso_clamp.png from the GDS |
 | `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, the yield bench with 20 mismatch samples at the three cold crossings and the hold with 10 at fs, 85 C, outside CI, logged to build/crossings.log; CROSSINGS_JOBS (default 3) sets the ngspice runs at a time |
 | `make toggle` | the highest input toggle rate at which every bit follows, at VDDL 0.45 and 0.5 V on the three cold crossings, outside CI, into build/toggle/toggle.md; TOGGLE_SAMPLES (default 6) sets the samples a corner |
 | `make model` | compiles model/flusi_bank.va into build/model/flusi_bank.osdi; `make check` does this first |
@@ -150,6 +156,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Slip | Caught by |
 |---|---|---|
 | half_capacitor | bit 5's coupling capacitor drawn at 3 x 1.5 um | LVS of signoff/shifter_array.toml (area 4.5 against 9 um2) |
+| iso_narrow_pulldown | XMN5, the ISO buffer's output pull-down in iso_clamp, drawn at 0.6 um instead of 0.8 um | LVS of signoff/iso_clamp.toml ("XMN5 is sg13_lv_nmos W=0.8 L=0.13 in the schematic and W=0.6 L=0.13 in the layout") |
 | standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (30.5 uA against 300 nA at ff_hot in the CI run) |
 | mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: in the CI run the model bench found 96 characterisation edges at ss_cold whose output did not follow, so it could not fit the model there; tt and ff_hot passed |
-| clamp_crowbar | the PMOS of the PRE_N buffer's first inverter in iso_clamp gated from VSS instead of VDDL_OK, so it fights its NMOS while VDDL is present; the bank still works | row model_energy of signoff/flusi.toml: the model's own energy at tt was 913.1 fJ against 150 fJ in the CI run, with the model fitted |
+| clamp_crowbar | the PMOS of the PRE_N buffer's first inverter in iso_clamp gated from VSS instead of VDDL_OK, in the schematic and the layout, so it fights its NMOS while VDDL is present; the bank still works | row model_energy of signoff/flusi.toml: the model's own energy at tt was 913.1 fJ against 150 fJ in the CI run, with the model fitted |
