@@ -117,13 +117,4 @@ XMN8 VDDL_OK ok_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMN10 VDDL_OK low_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCOK VDDL_OK VSS cap_cmim w=4u l=4u  $ outweighs the PMOS gates of the clamp, which couple VDDL_OK to VDDH below 0.5 V
 
-* estimated wire loads
-Cw_tap tap VSS 2f
-Cw_hold hold VSS 1f
-Cw_da da VSS 1f
-Cw_db db VSS 1f
-Cw_o2 o2 VSS 1f
-Cw_ok VDDL_OK VSS 2f
-Cw_ref ref_side VSS 1f
-Cw_vref_ok vref_ok VSS 1f
 .ends vddl_detector
