@@ -43,10 +43,14 @@ TRACK_MARGIN = 0.9
 ROW_MARGIN = 1.2
 UPPER_SPACE = 0.45          # Metal4 columns, line to line
 UNDER_SPACE = 0.7           # Metal4 columns with pads below the channel
-NETS = [                    # the tap between the two ends of the divider, which its capacitors tie it to anyway
-    "VSS", "tap", "VDDL", "VDDH", "VBP", "VREF", "BIAS_OK", "VDDL_OK", "seg", "hold", "hold_src",
-    "hold_mid", "ok_b", "ok_d", "tail", "da", "db", "o2", "low_n", "floor_mid", "vref_ok",
-    "ref_tail", "ref_side", "ref_bias", "ok_n", "nand_mid", "nor_mid",
+# Bottom to top. The high-impedance nodes of the comparator and the VREF gate lie between quiet
+# nets, away from the output gate. o2 is slow at the trip, and the falling edge of ok_b, coupled
+# into it, pulled it back under the NAND's threshold, so VDDL_OK oscillated for 0.2 us at each
+# rising trip. o2 now lies next to VDDH and VDDL_OK, whose edge helps it on.
+NETS = [
+    "tap", "VSS", "da", "tail", "db", "VREF", "ref_side", "ref_tail", "ref_bias", "VDDL",
+    "vref_ok", "floor_mid", "low_n", "VBP", "hold_src", "hold", "hold_mid", "BIAS_OK", "seg",
+    "VDDH", "o2", "VDDL_OK", "ok_d", "nor_mid", "nand_mid", "ok_n", "ok_b",
 ]
 PORTS = ["VDDL", "VREF", "VBP", "BIAS_OK", "VDDL_OK", "VDDH", "VSS"]
 TRACK_Y = {net: LOWER_EDGE + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(NETS)}
@@ -441,8 +445,8 @@ def draw_detector():
     # output gate
     upper.mos("pmos", 0.3, 0.25, "ok_n", "o2", "VDDH")                # XMP6
     upper.mos("pmos", 0.3, 0.25, "ok_n", "BIAS_OK", "VDDH")           # XMP7
+    upper.mos("pmos", 0.5, 0.25, "nor_mid", "low_n", "VDDL_OK")       # XMP10
     upper.mos("pmos", 0.5, 0.25, "nor_mid", "ok_n", "VDDH")           # XMP8
-    upper.mos("pmos", 0.5, 0.25, "VDDL_OK", "low_n", "nor_mid")       # XMP10
     upper.space(0.2)
     last_tap = upper.tap("VDDH", well=True)
 
@@ -456,13 +460,13 @@ def draw_detector():
     lower.mos("nmos", 0.3, 0.13, "ok_d", "ok_b", "VSS")               # XMDN
     lower.mos("nmos", 0.15, 0.13, "hold", "ok_b", "hold_mid")         # XMHN1
     lower.mos("nmos", 0.15, 0.13, "hold_mid", "ok_b", "VSS")          # XMHN2
-    lower.mos("nmos", 0.3, 0.13, "o2", "da", "VSS")                   # XMN5
     lower.mos("nmos", 0.3, 0.13, "floor_mid", "vref_ok", "VSS")       # XMN11
     lower.mos("nmos", 0.3, 0.13, "vref_ok", "ref_side", "VSS")        # XMRN
     lower.mos("nmos", 0.3, 0.13, "ok_n", "o2", "nand_mid")            # XMN6
     lower.mos("nmos", 0.3, 0.13, "nand_mid", "BIAS_OK", "VSS")        # XMN7
+    lower.mos("nmos", 0.3, 0.13, "VSS", "da", "o2")                   # XMN5, o2 between VSS and da
     lower.mos("nmos", 0.3, 0.13, "VDDL_OK", "ok_n", "VSS")            # XMN8
-    lower.mos("nmos", 0.3, 0.13, "VDDL_OK", "low_n", "VSS")           # XMN10
+    lower.mos("nmos", 0.3, 0.13, "VSS", "low_n", "VDDL_OK")           # XMN10
     lower.tap("VSS", well=False)
 
     # load mirror between dummies, then the diodes and the VREF gate's mirror
