@@ -46,14 +46,17 @@ o2 couples 13.8 fF to VDDL_OK and 15.6 fF to VDDH, both through its neighbouring
 
 ## The bank with the extracted detector
 
-signoff/flusi.toml now names build/gds/vddl_detector.gds, so the bank's benches simulate the detector from its extraction. The runs below use the files of commit bb739a1, after `make layout`, with the extracted shifter array, iso_clamp and detector and the schematic of bias_ref (bias_ref is not drawn on main). 
+With a [[cell]] entry for vddl_detector in signoff/flusi.toml (commit bb739a1), the bank's benches simulate the detector from its extraction. The runs below use the files of that commit, after `make layout`, with the extracted shifter array, iso_clamp and detector and the schematic of bias_ref (bias_ref is not drawn on main).
+
 | Row | Command | Limit | Extracted detector |
 |---|---|---|---|
 | detector_rise, detector_fall | `signoff sim -j 1 signoff/flusi.toml detector --corner ss_cold --samples 0` | 0.30 to 0.43 V, at least 1 mV | 0.3585 V, 35.7 mV (fall 0.3229 V) |
 | hysteresis_ripple | `signoff sim -j 1 signoff/flusi.toml hysteresis --corner ff_hot` | exactly 1 edge | 1 edge (rise 0.3726 V, park 0.3806 V) |
 | divider_lag | `signoff sim -j 1 signoff/flusi.toml divider_step --corner ff_hot` | at most 0.3 us | 0.091 us (decision 0.79 us, clamp 0.90 us) |
 | standby_current | `signoff sim -j 1 signoff/flusi.toml standby --corner ff_hot` | at most 300 nA | 198.0 nA |
-| op_converge, op_converge_high_vddh | `signoff sim -j 2 signoff/flusi.toml op --corner ss_cold --samples 0` | 0 failed solves | |
+| op_converge, op_converge_high_vddh | `signoff sim -j 2 signoff/flusi.toml op --corner ss_cold --samples 0` | 0 failed solves | VDDH 1.08 V: 0 of 28 failed. VDDH 1.32 V: 14 of 28 failed (missed) |
+
+At VDDH 1.32 V every case of codes 85 and 165 failed dynamic gmin, true gmin and source stepping and ended in ngspice's transient operating point, which left VDDL_OK at 5 mV with VDDL at 0.45 V (code 85, no load). Codes 0 and 255 converged at every load. The cause was not looked into. A lead to check first: the extraction holds 130 rhigh instances where the schematic holds 13, each with its own contact nodes, so the divider has about ten times as many high-impedance nodes under the solver's gmin conductance (design notes, DC operating point at the crossings). Drawing each unit as one bent bar would give 13 instances again. Because op_converge_high_vddh fails with it, the [[cell]] entry of vddl_detector in signoff/flusi.toml was taken out again in the branch's last commit, and the bank configuration there still simulates the schematic detector. The entry is in commit bb739a1.
 
 The runs used `-j 1` so that two of them could share the two ngspice processes with the sign-off run. Standby was 198.3 nA on the schematic detector with its wire loads (commit 5c551f6). The mismatch rows, the other corners and the whole bank configuration were not run.
 
@@ -62,3 +65,4 @@ The runs used `-j 1` so that two of them could share the two ngspice processes w
 - The first DRC run gave four rules. M1.d: the inner contact strips of the narrow stacks and the strips of the 0.15 and 0.3 um devices were under 0.09 um2, so every strip is drawn 0.6 um long. LU.a and LU.b: parts of both rows lay more than 20 um from a tap, so two well taps and two substrate taps were added in the rows. TM1.a: the 2 x 2 um MIM's own TopMetal1 is 1.26 um wide, so the lead of XCR now covers it.
 - LVS first refused the schematic for its estimated wire loads, which were removed.
 - The first layout gave a rising trip inside the limits at every corner, but the falling trip at the same VDDL (tt 0.3622 V, ss_cold 0.3572 V, `signoff run -j 2 signoff/vddl_detector.toml` at commit 2718b90). A copy of the ss_cold deck that saved the nodes along the path showed VDDL_OK crossing half of VDDH seven times within 0.2 us at 615.4 us. o2 rose slowly through the NAND's threshold (0.55 V), and each rise of VDDL_OK pulled ok_b down, which through 0.9 fF of coupling took o2 25 mV back down (0.554 to 0.528 V). ok_n then rose from 0.46 to 0.67 V and VDDL_OK fell again. The tracks were reordered so that o2 lies between VDDH and VDDL_OK, whose rising edge helps it on, with ok_b and ok_n away from it, and XMN5, XMN10 and XMP10 were turned or moved so that fewer columns of ok_b and VDDL_OK run beside one of o2 or ok_n. o2 to ok_b fell from 0.90 to under 0.3 fF and o2 to VDDL_OK rose from 0.35 to 13.8 fF, while ok_n to VDDL_OK rose from 1.2 to 2.7 fF. The same deck on the new extraction (commit 843e567) then gave one clean crossing, at VDDL 0.3585 V.
+- With the extracted detector in the bank, op_converge_high_vddh fails at ss_cold (above). It is open.
