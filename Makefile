@@ -20,7 +20,7 @@ CROSSING_RUNS := $(foreach corner,$(EVERY),delay:$(corner)) \
 	$(foreach corner,$(COLD),yield:$(corner)) \
 	$(foreach corner,$(EVERY) ss_cold_wcs fs_cold,op:$(corner))
 
-.PHONY: typical check test signoff pending sweeps patterns area crossings toggle layout lvs layout-png model long datasheet
+.PHONY: typical check test signoff pending sweeps patterns crossings toggle layout lvs layout-png model long datasheet
 
 typical:
 	$(SIGNOFF) sim signoff/flusi.toml system --corner tt
@@ -43,10 +43,6 @@ sweeps:
 
 patterns:
 	$(PYTHON) scripts/make_patterns.py
-
-# prints the table; the script writes it to a file only with --output
-area:
-	$(PYTHON) scripts/cell_area.py
 
 # One bench at one corner a call, each with its own folder, and a failed run is logged and the
 # next one starts. Rows with samples run them CROSSINGS_JOBS at a time. The CPU time is read from
@@ -104,7 +100,7 @@ lvs: build/gds/shifter_array.gds
 	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/shifter_array.gds --netlist=build/lvs/shifter_array.cdl \
 		--topcell=shifter_array --run_dir=build/lvs/run
 
-layout-png: doc/shifter_array.png doc/iso_clamp.png doc/bias_ref.png
+layout-png: doc/shifter_array.png doc/iso_clamp.png doc/bias_ref.png doc/vddl_detector.png
 
 doc/shifter_array.png: build/gds/shifter_array.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 2400 --height 300
@@ -114,3 +110,6 @@ doc/iso_clamp.png: build/gds/iso_clamp.gds scripts/layout_png.py
 
 doc/bias_ref.png: build/gds/bias_ref.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 360 --height 760
+
+doc/vddl_detector.png: build/gds/vddl_detector.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800 --height 480

@@ -17,7 +17,7 @@ def test_min_typ_max_in_either_order(tmp_path):
         lines = "row,where,value,unit,netlist\n" + "".join(f"delay,{where},{value},ns,schematic\n" for where, value in order)
         values = table.read_values(write(tmp_path, lines))
         text = table.table([ROW], values, {}, set())
-        assert "| 2.3 | 4.2 | 11.7 | 3 | extracted array | met |" in text
+        assert "| 2.3 | 4.2 | 11.7 | 3 | extracted array, bias and clamp, schematic detector | met |" in text
 
 
 def test_samples_have_no_typical(tmp_path):
@@ -29,13 +29,13 @@ def test_samples_have_no_typical(tmp_path):
 def test_limits_and_sources():
     assert table.limit({"min": 0.3, "max": 0.43, "unit": "V"}) == "0.3 to 0.43 V"
     assert table.limit({"min": 1, "unit": "mV"}) == "at least 1 mV"
-    assert table.source({"figure": "detector.rise_v"}, False) == "schematic"
+    assert table.source({"figure": "detector.rise_v"}, False) == "extracted bias and clamp, schematic detector"
     assert table.source({"figure": "model.delay_ns"}, False) == "model"
     assert table.source({"figure": "delay.delay_ns"}, True) == "extracted layout"
 
 
 def test_open_row_without_value():
-    assert "| none | extracted array | open |" in table.table([ROW], {}, {}, {"delay"})
+    assert "| none | extracted array, bias and clamp, schematic detector | open |" in table.table([ROW], {}, {}, {"delay"})
 
 
 @pytest.mark.parametrize("text", ["", "row,value\ndelay,3\n", "row,where,value,unit,netlist\ndelay,tt,abc,ns,x\n",

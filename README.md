@@ -143,7 +143,6 @@ The project needs:
 | `make datasheet` | the datasheet's plots in doc/ from the sign-off run in build/signoff/flusi and the model |
 | `make sweeps` | drain current against channel length at the slow and fast corners |
 | `make patterns` | writes the pseudo-random stimuli into tests/cases/ again |
-| `make area` | prints the device area and area estimate of every cell (doc/design_notes.md, Cell area) |
 
 signoff/pending lists everything that is not met or not built yet.
 
