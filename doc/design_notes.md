@@ -757,11 +757,12 @@ divider_step also gave a rising decision of 0.445, 0.454 and 0.440 us and a clam
 - Equal input pair and VREF through a line of twelve rhigh units (0.5 x 70 um), so that the reference input sags with the tap under the solver's conductance, and a 7/13 ratio for the trip: code 0x55 still failed at every load it reached (scratch copy, run stopped after 22 solves). ngdebug stalled at G = 12.16 nS. We saved every node of the bank at G = 13 and 11 nS and read them. VDDL_OK went from 0 to 1.318 V, the clamp released and the outputs followed, while the tap went from 0.109 to 0.137 V and the reference input from 0.094 to 0.103 V. At 13 nS the tap was already 15 mV above the reference, yet da sat at 0.52 V against db at 0.48 V and o2 at 0.55 V, mid-swing. Cause: the second stage (XMN5 against XMP5) reads a balanced first stage as absent, and with da and db loaded by G that offset grows, so the crossing remains at whatever G the input difference meets it. A reference that sags along with the tap cannot remove it, so that variant was dropped.
 - Before the change, the detector alone (gshunt sweep above) read absent down to 1 nS with the tap at 0.2195 V and present at 0.8 nS with the tap at 0.2541 V and the segment shorted, in line with the design notes (DC operating point at the crossings). With the weakly held switch gate, the op bench gave 0 of 28 at ss_cold_wcs in 2 minutes, where the failing runs took 6.7 minutes.
 
-### Open
+### After the review
 
-- Not run after the change: the crossings' divider_step, detector, vref_late and supply runs, and the model, system and pattern benches. The model fits its detector delays from the transistors, so its rows should be rerun before the change lands.
-- The bench divider_step still compares the tap with 22/36 of VDDL (about 5 ns of its lag, see above).
-- The detector is not drawn. Its configuration signoff/vddl_detector.toml now has the detector bench (benches/detector.sp, with bias_ref feeding it and the clamp on VDDL_OK), and its rows stay in signoff/pending until the layout exists.
+- The review of the shrunk bias and detector (design review, case 40) found that the hysteresis gate missed the rising edge of VDDL_OK at tt and ff_hot. Its pull-down was gated from ok_n, which was still near 0.5 V while the output gate switched, so the pull-down drained the charge from XCH. We saved hold, ok_n, VDDL_OK, the tap and seg in the reviewer's decks: at ff_hot hold reached 0.34 V at the edge and 1.22 V only after 29 us, and with 12 mV of ripple just above the rising trip VDDL_OK fell every 10 us. The pull-down and the hold source now switch on ok_b, an inverter of VDDL_OK, and XCH hangs on ok_d, a second inverter. In the same decks hold stands at 1.12 V 10 ns after VDDL_OK rises at ff_hot (0.96 V at ss_cold), seg follows the tap at once, and the ripple case gives one edge at every corner. Row hysteresis_ripple now holds that case.
+- The two inverters took the standby current at ff_hot from 199.1 to 200.0 nA, over the plan's 200 nA, so the divider units went from 330 to 340 um: 198.3 nA, and the divider lag at ff_hot 0.063 us (`signoff sim -j 1` of standby and divider_step at ff_hot, commit 5c551f6 before the commit).
+- divider_step now compares the tap with 8/13 of VDDL.
+- The crossings' divider_step, detector, vref_late and supply runs were not repeated after the change. The model, system and pattern benches ran in the CI run that the README names.
 
 ## iso_clamp layout
 
