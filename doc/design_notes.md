@@ -760,7 +760,7 @@ divider_step also gave a rising decision of 0.445, 0.454 and 0.440 us and a clam
 ### After the review
 
 - The review of the shrunk bias and detector (design review, case 40) found that the hysteresis gate missed the rising edge of VDDL_OK at tt and ff_hot. Its pull-down was gated from ok_n, which was still near 0.5 V while the output gate switched, so the pull-down drained the charge from XCH. We saved hold, ok_n, VDDL_OK, the tap and seg in the reviewer's decks: at ff_hot hold reached 0.34 V at the edge and 1.22 V only after 29 us, and with 12 mV of ripple just above the rising trip VDDL_OK fell every 10 us. The pull-down and the hold source now switch on ok_b, an inverter of VDDL_OK, and XCH hangs on ok_d, a second inverter. In the same decks hold stands at 1.12 V 10 ns after VDDL_OK rises at ff_hot (0.96 V at ss_cold), seg follows the tap at once, and the ripple case gives one edge at every corner. Row hysteresis_ripple now holds that case.
-- The two inverters took the standby current at ff_hot from 199.1 to 200.0 nA, over the plan's 200 nA, so the divider units went from 330 to 340 um: 198.3 nA, and the divider lag at ff_hot 0.063 us (`signoff sim -j 1` of standby and divider_step at ff_hot, commit 5c551f6 before the commit).
+- The two inverters took the standby current at ff_hot from 199.1 to 200.0 nA, over the plan's 200 nA, so the divider units went from 330 to 340 um: 198.3 nA, and the divider lag at ff_hot 0.063 us (`signoff sim signoff/flusi.toml standby` at ff_hot at commit 60924b5 for 200.0 nA, and `signoff sim -j 1` of standby and divider_step at ff_hot with the 340 um units, committed as 5c551f6).
 - divider_step now compares the tap with 8/13 of VDDL.
 - The crossings' divider_step, detector, vref_late and supply runs were not repeated after the change. The model, system and pattern benches ran in the CI run that the README names.
 
