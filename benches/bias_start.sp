@@ -26,12 +26,14 @@ save v(vddh) i(vmon) v(bias_ok)
 set wr_vecnames
 set wr_singlescale
 
-tran 5n 41u
+* Steps of up to 50 ns and 200 ns gave the same figure at ss_cold as 5 ns and 20 ns (21.15 us)
+* in a quarter of the time.
+tran 5n 41u 0 50n
 wrdata bias_start_fast.txt v(vddh) i(vmon) v(bias_ok)
 
 alterparam t_ramp=100u
 reset
-tran 20n 140u
+tran 20n 140u 0 200n
 wrdata bias_start_slow.txt v(vddh) i(vmon) v(bias_ok)
 .endc
 .end
