@@ -61,7 +61,7 @@ Rows that the project added after its design reviews (doc/design_review.rst):
 
 Two rows stand open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN: delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), and in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V. signoff/shifter_array.toml gives SIGNOFF PASS.
 
-The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) meet every row but two checks. At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies). At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed in 21 of 28 cases: ngspice's gmin stepping pulls the detector's divider tap across its trip and cannot follow the detector's decision from there. Both are listed in signoff/pending. Until that is fixed, a bench at that corner can start its supplies from 0 V in a transient, as the supply and system benches do, so that it does not depend on the bank's DC solve.
+The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) met every row but two checks in their last whole run (2026-12-22, commit 290861f). At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies), which stays listed in signoff/pending. At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed then in 21 of 28 cases. With the detector's new hysteresis gate it gave 0 of 28 at all seven crossings in the runs of the detector's shrink, and again at ss_cold_wcs after the review's fix of that gate (`signoff sim crossings/flusi.toml op`, 2026-12-23, schematic detector and bias, extracted array and clamp). The other crossing runs were not repeated after the bias and detector changes.
 
 ## Layout
 
