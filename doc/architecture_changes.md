@@ -65,6 +65,7 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | op_converge | op.failures | 0 solves | every corner: DC solves of the whole bank, extracted array, input codes 0x00, 0xFF, 0x55 and 0xA5 with 0, 5, 15, 20, 30, 40 and 60 fF from each IN to VSS, under the sign-off options; a solve fails if ngspice gives up or falls back to its transient operating point, or if VDDL_OK is not high or an input or output is not at the level that the code asks for |
 | op_converge_high_vddh | op.failures | 0 solves | ss_cold with VDDH 1.32 V: as op_converge |
 | bias_loop | bias_loop.ringing_pct | 10% | every corner: bias_ref with the detector as its load, VDDH stepped by 20 mV in 50 ns up and back down once settled; the largest swing of the NMOS pair's gate past its final level, in % of its first excursion, the worse step. 10% is the overshoot of a second-order loop with a damping ratio of 0.6 |
+| hysteresis_ripple | hysteresis.ok_edges | exactly 1 edge | every corner: VDDL ramped in 1 us to 8 mV above the corner's own rising trip (found first on a slow ramp in the same deck), with 12 mV of 100 kHz ripple from about 9 us after the trip; the VDDL_OK edges counted over 300 us |
 | rewake_stress | rewake.stress_v | 1.65 V | every corner, VDDL 1.0 V, VDDH 1.32 V: collapse and quick re-wake with inputs changed from high to low |
 | divider_lag | divider_step.lag_us | 0.3 us | every corner, VDDL 0 to 0.5 V in 1 us |
 | vref_late | vref_late.ok_max_pct | 10% of VDDH | every corner, 10 mismatch samples: VDDH ramps with VDDL at 0 V, VREF 30 us later |
