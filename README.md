@@ -17,7 +17,7 @@ doc/datasheet.md is the datasheet: pins, operating conditions, electrical charac
 
 ## Results
 
-The figures below come from the CI run of commit fb6b15c on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot). The worst figure over the corners and samples that the row names is shown. In signoff/flusi.toml the shifter array is simulated from its extracted layout (Magic, capacitance only) and bias_ref, vddl_detector and iso_clamp from their schematics, since only the array is drawn. signoff labels every such row "on the schematic" because part of its netlist is, so the Source column says which blocks each figure rests on.
+The figures in the two tables below come from the CI run of commit fb6b15c on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot), when only the shifter array was drawn and bias_ref, vddl_detector and iso_clamp were schematics with estimated wire loads. The worst figure over the corners and samples that the row names is shown. Since then bias_ref and vddl_detector were shrunk and all three were drawn, and signoff/flusi.toml now simulates the array, bias_ref and iso_clamp from their extractions and vddl_detector from its schematic (signoff/pending, bank_extracted_detector). The CI run of this landing was not complete when these tables were written, so the figures that moved are given after the tables from the runs named there. signoff labels every row "on the schematic" while part of its netlist is, so the Source column says which blocks each figure rests on.
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,25 @@ Rows that the project added after its design reviews (doc/design_review.rst):
 | model_delay_spec | model | the model's own delay at VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 9.94 ns | ss_cold | model |
 | model_energy | model | the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V | at most 150 fJ | 102.3 fJ | tt | model |
 
-Two rows stand open in signoff/pending, so the verdict of signoff/flusi.toml is SIGNOFF OPEN: delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), and in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V. signoff/shifter_array.toml gives SIGNOFF PASS.
+Figures after the bias, detector and clamp changes, from single runs on 2026-12-23 (`signoff sim signoff/flusi.toml BENCH`, each corner, extracted array and clamp, schematic bias and detector, commits 75fefac to 5c551f6, unless the row says otherwise):
+
+| Row | Worst figure | Corner | Run |
+|---|---|---|---|
+| standby_current | 198.3 nA | ff_hot | with the 340 um divider units, commit 5c551f6 |
+| power_on | 17.2 us | ss_cold | commit 4b7cc85 and later |
+| wake, glitch | 0.42 us, 3.23% of VDDH | ss_cold | commit 60924b5 |
+| detector_rise, detector_fall | 0.3565 to 0.3717 V, at least 29.6 mV | all three | commit 60924b5 |
+| detector_rise_mismatch, detector_fall_mismatch | 0.3423 to 0.3817 V, at least 29.0 mV | all three, 30 samples | commit 60924b5 |
+| divider_lag | 0.063 us | ff_hot | commit 5c551f6 |
+| vref_late, vref_late_partial_vddl | 2.96%, 3.00% of VDDH | ss_cold, 10 samples | commit 75fefac |
+| op_converge, op_converge_high_vddh | 0 of 28 | every corner, and ss_cold at VDDH 1.32 V | commit 60924b5 |
+| bias_loop (new) | 0.00081% | ss_cold | commit 75fefac |
+| hysteresis_ripple (new) | 1 edge | every corner | commit 60924b5; the circuit before the review's fix gave 55 edges at ff_hot |
+| bias_start (signoff/bias_ref.toml) | 21.15 us, unmet | ss_cold | extracted bias and detector, CI run of 617ec2d |
+| detector_rise (signoff/vddl_detector.toml) | 0.3585 to 0.3726 V | all three | extracted detector, bias and clamp, commit 225692f |
+| glitch (signoff/iso_clamp.toml) | 3.23% of VDDH | ss_cold | extracted clamp, array, bias and detector, commit 225692f |
+
+The open items of signoff/pending are delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, bias_start at ss_cold with the drawn detector as the reference's load, the bank on the drawn detector, the CI time and the down-shifter bank. signoff/shifter_array.toml, signoff/vddl_detector.toml and signoff/iso_clamp.toml gave SIGNOFF PASS in the runs named, and signoff/bias_ref.toml SIGNOFF OPEN.
 
 The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) met every row but two checks in their last whole run (2026-12-22, commit 290861f). At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies), which stays listed in signoff/pending. At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed then in 21 of 28 cases. With the detector's new hysteresis gate it gave 0 of 28 at all seven crossings in the runs of the detector's shrink, and again at ss_cold_wcs after the review's fix of that gate (`signoff sim crossings/flusi.toml op`, 2026-12-23, schematic detector and bias, extracted array and clamp). The other crossing runs were not repeated after the bias and detector changes.
 
@@ -146,7 +164,7 @@ The project needs:
 
 signoff/pending lists everything that is not met or not built yet.
 
-The whole of CI (`.ci/run`, which ends in `make check`) took 37 minutes 58 seconds on 8 cores on 2026-12-22 at commit fb6b15c, in a fresh clone with an empty HOME, and gave the figures of the Results tables: 28.5 minutes for the rows of signoff/flusi.toml, 8.1 minutes for its three planted faults and under 2 minutes for signoff/shifter_array.toml. That is over the 30 minutes that CI aims at (signoff/pending, ci_time). Under the full load of that run the longest benches were energy at tt (11.3 minutes) and pattern at ss_cold (11.0 minutes); the model bench fits three corners with two ngspice runs each at a time.
+The whole of CI (`.ci/run`, which ends in `make check`) took 37 minutes 58 seconds on 8 cores on 2026-12-22 at commit fb6b15c, in a fresh clone with an empty HOME. The benches have since been cut where a measurement showed that their figures do not move (doc/design_notes.md, Bench run time), and three configurations were added. An earlier CI run of commit 225692f spent 13 minutes on signoff/bias_ref.toml before bias_start got its longer steps (3.3 minutes in the run of 617ec2d). The CI run of commit 617ec2d had not finished when this was written, so the time of a whole run stands open (signoff/pending, ci_time).
 
 ## Planted faults
 
