@@ -77,7 +77,7 @@ Figures after the bias, detector and clamp changes, from single runs on 2026-12-
 | detector_rise (signoff/vddl_detector.toml) | 0.3585 to 0.3726 V | all three | extracted detector, bias and clamp, commit 225692f |
 | glitch (signoff/iso_clamp.toml) | 3.23% of VDDH | ss_cold | extracted clamp, array, bias and detector, commit 225692f |
 
-The open items of signoff/pending are delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, bias_start at ss_cold with the drawn detector as the reference's load, the bank on the drawn detector, the CI time and the down-shifter bank. signoff/shifter_array.toml, signoff/vddl_detector.toml and signoff/iso_clamp.toml gave SIGNOFF PASS in the runs named, and signoff/bias_ref.toml SIGNOFF OPEN.
+The open items of signoff/pending are a tool item, flusi:spec:run (signoff 1.6c reads the locked floor row's out_of_reach records as file paths and its spec check stops on them, so in that run the rows after it were not judged), delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, bias_start at ss_cold with the drawn detector as the reference's load, the bank on the drawn detector, the CI time and the down-shifter bank. signoff/shifter_array.toml, signoff/vddl_detector.toml and signoff/iso_clamp.toml gave SIGNOFF PASS in the runs named, and signoff/bias_ref.toml SIGNOFF OPEN.
 
 The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) met every row but two checks in their last whole run (2026-12-22, commit 290861f). At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies), which stays listed in signoff/pending. At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed then in 21 of 28 cases. With the detector's new hysteresis gate it gave 0 of 28 at all seven crossings in the runs of the detector's shrink, and again at ss_cold_wcs after the review's fix of that gate (`signoff sim crossings/flusi.toml op`, 2026-12-23, schematic detector and bias, extracted array and clamp). The other crossing runs were not repeated after the bias and detector changes.
 
