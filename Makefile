@@ -30,9 +30,25 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; a FAIL stops make, OPEN and PASS go on
+# every configuration, whole. The bank's run takes every core; the leaves run one after another beside
+# it on LEAF_JOBS more, since its spec check keeps all cores busy and its faults check only some. Each
+# writes its own log, printed in order once all have finished; a FAIL or ERROR in any fails make.
+# Then the own check that stands in for the rows and faults of the bank that signoff cannot judge
+# (signoff/pending, its 'tool:' lines).
+BANK := signoff/flusi.toml
+LEAVES := $(filter-out $(BANK),$(RUNS))
+LEAF_JOBS ?= 2
 signoff: layout model
-	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build/logs
+	@status=0; \
+	$(SIGNOFF) run $(BANK) > build/logs/$(notdir $(BANK:.toml=.log)) 2>&1 & bank=$$!; \
+	for config in $(LEAVES); do \
+	  $(SIGNOFF) run -j $(LEAF_JOBS) $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$bank || status=1; \
+	for config in $(RUNS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
+	$(PYTHON) scripts/stand_in.py $(BANK) build/signoff/flusi
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -47,11 +47,15 @@ UNDER_SPACE = 0.7           # Metal4 columns with pads below the channel
 # nets, away from the output gate. o2 is slow at the trip, and the falling edge of ok_b, coupled
 # into it, pulled it back under the NAND's threshold, so VDDL_OK oscillated for 0.2 us at each
 # rising trip. o2 now lies next to VDDH and VDDL_OK, whose edge helps it on.
+# VBP runs between VDDH and a shield track tied to VDDH. Beside low_n it took 12 fF from it, and
+# low_n's slow fall when VREF is found pulled VBP down by 26 mV at ss_cold, which more than
+# doubled the reference current for 3 us during start-up.
 NETS = [
     "tap", "VSS", "da", "tail", "db", "VREF", "ref_side", "ref_tail", "ref_bias", "VDDL",
-    "vref_ok", "floor_mid", "low_n", "VBP", "hold_src", "hold", "hold_mid", "BIAS_OK", "seg",
-    "VDDH", "o2", "VDDL_OK", "ok_d", "nor_mid", "nand_mid", "ok_n", "ok_b",
+    "vref_ok", "floor_mid", "low_n", "hold_mid", "hold", "hold_src", "BIAS_OK", "seg",
+    "shield", "VBP", "VDDH", "o2", "VDDL_OK", "ok_d", "nor_mid", "nand_mid", "ok_n", "ok_b",
 ]
+SHIELDED = "VBP"            # the shield spans this net's track and joins VDDH's columns from above
 PORTS = ["VDDL", "VREF", "VBP", "BIAS_OK", "VDDL_OK", "VDDH", "VSS"]
 TRACK_Y = {net: LOWER_EDGE + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(NETS)}
 UPPER_EDGE = LOWER_EDGE + TRACK_MARGIN + (len(NETS) - 1) * TRACK_PITCH + ROW_MARGIN
@@ -190,6 +194,16 @@ class Channel:
             box(self.cell, "Metal3", min(columns) - 0.2, y - 0.1, max(columns) + 0.2, y + 0.1)
             if net in PORTS:
                 label(self.cell, "Metal3", net, min(columns), y)
+        # the shield: VDDH's columns from the PMOS row go on down past VBP's track to it
+        left, right = min(self.reach[SHIELDED]) - 0.2, max(self.reach[SHIELDED]) + 0.2
+        y = TRACK_Y["shield"]
+        box(self.cell, "Metal3", left, y - 0.1, right, y + 0.1)
+        joins = [x for x in self.reach["VDDH"] if x in self.upper and left + 0.1 <= x <= right - 0.1]
+        if not joins:
+            raise RuntimeError("no VDDH column from the PMOS row crosses the shield")
+        for x in joins:
+            vertical(self.cell, "Metal4", x, y - 0.145, TRACK_Y["VDDH"] + 0.145)
+            cut(self.cell, "Via3", x, y)
 
 
 # DEVICES

@@ -342,6 +342,17 @@ The energy with 20 us of settling and the 5 ns step alone was 102.34 fJ as well 
 
 The op bench (20 DC solves a corner on the extracted array) ran for 39 s at tt, 107 s at ss_cold and 36 s at ff_hot, one ngspice run each (`signoff sim -j 3 signoff/flusi.toml op`, 109 s in all). Each solve that falls back costs about 14 s, almost all of it in the failed gmin and source stepping, since the deck cuts ngspice's transient fallback to 1 ns.
 
+A whole `signoff run signoff/flusi.toml` on a fresh clone of commit 62a974d (2026-12-23, 8 cores, other runs of ours sharing the machine from its tenth minute) kept all eight cores busy for the 31.6 minutes of its spec check, so its time follows the sum of the runs' times and not the longest run. The largest sums were the detector bench (90 runs), vref_late (30 runs of three transients each), the model bench (three runs of about 12 minutes, each with two ngspice processes), pattern (three runs of 10 to 12 minutes) and delay (24 runs). The faults check then ran the model bench four more times. The cuts below were measured against the runs of that clone at the same seeds. The CPU times in this table are from runs on a loaded machine, so only the time points compare exactly.
+
+| Bench | Change | Runs compared | Figures | Time points or CPU |
+|---|---|---|---|---|
+| detector | print step, and so the largest step, 2 us instead of 0.5 us | tt, ss_cold, ff_hot, each nominal and samples 1 to 4 (`signoff sim -j 2 --samples 4` on a scratch configuration) | rise_v and fall_v within 0.01 mV of the clone's in all 15 | 5,572 to 2,530 time points a run on average |
+| vref_late | print step, and so the largest step, 200 ns instead of 20 ns | the same corners, samples 1 to 4 | ok_max_pct and partial_max_pct within 0.002 points, ok_final_pct equal, in all 12 | 14,181 to 15,057 time points a run before, 3,906 to 5,143 after |
+| model, detector run | largest step 250 ns instead of the 10 ns print step | tt, ss_cold, ff_hot, the clone's deck run by ngspice alone | every detector figure of the fit within 0.2% (largest: clamp_delay at ff_hot, 0.39 ns); trips within 0.001% | 155, 137, 134 s CPU before, 36, 34, 29 s after (38,933 to 4,762 time points at tt); a largest step of 100 ns gave 45 s |
+| fault mirror_reversed | aimed at row delay instead of model_edges | a patched worktree: `signoff sim -j 1 signoff/flusi.toml delay --corner tt`, then `--corner ss_cold` | delay 20.3 ns at tt (4.04 ns without the fault); at ss_cold no output crossed, so the row has no value | three runs of the delay bench instead of three of the model bench |
+
+A detector bench with the ramp twice as steep (1.2 mV/us) and a 1 us step moved the trips by up to 0.9 mV (rise) and 2.6 mV (fall) in the same 15 runs, so the ramp was kept.
+
 ## Extracted wiring
 
 The slice's wiring capacitance after extraction, summed over every coupling of the net in bit 3. The figures are read from the extracted netlist of the array (Magic, capacitance only) that `make crossings` wrote on 2026-12-22 at commit 290861f, the layout after the input-path change. The estimates are the loads the schematic carried before the layout was drawn, and the column before the change is the first drawn array.
@@ -977,3 +988,4 @@ The runs used `-j 1` so that two of them could share the two ngspice processes w
 - LVS first refused the schematic for its estimated wire loads, which were removed.
 - The first layout gave a rising trip inside the limits at every corner, but the falling trip at the same VDDL (tt 0.3622 V, ss_cold 0.3572 V, `signoff run -j 2 signoff/vddl_detector.toml` at commit 2718b90). A copy of the ss_cold deck that saved the nodes along the path showed VDDL_OK crossing half of VDDH seven times within 0.2 us at 615.4 us. o2 rose slowly through the NAND's threshold (0.55 V), and each rise of VDDL_OK pulled ok_b down, which through 0.9 fF of coupling took o2 25 mV back down (0.554 to 0.528 V). ok_n then rose from 0.46 to 0.67 V and VDDL_OK fell again. The tracks were reordered so that o2 lies between VDDH and VDDL_OK, whose rising edge helps it on, with ok_b and ok_n away from it, and XMN5, XMN10 and XMP10 were turned or moved so that fewer columns of ok_b and VDDL_OK run beside one of o2 or ok_n. o2 to ok_b fell from 0.90 to under 0.3 fF and o2 to VDDL_OK rose from 0.35 to 13.8 fF, while ok_n to VDDL_OK rose from 1.2 to 2.7 fF. The same deck on the new extraction (commit 843e567) then gave one clean crossing, at VDDL 0.3585 V.
 - With the extracted detector in the bank, op_converge_high_vddh fails at ss_cold (above). It is open.
+- bias_start (signoff/bias_ref.toml, extracted bias and detector) gave 21.15 us at ss_cold against 20 us, where the schematic detector had given 10.1 us. A copy of the ss_cold run that saved VBP, BIAS_OK, vbn and the detector's ok_n, o2, tail, da, db, low_n, vref_ok, ref_bias and hold_src (build/ of commit dc7ead4, not committed) showed the reference current within 0.1% of its final 5.52 nA at 12 us. Between 14 and 19 us low_n fell slowly from 1.07 V to 0 V, as vref_ok rose through XMN11's threshold, and VBP followed it down from 0.760 to 0.734 V, so the current rose to 13.4 nA at 18 us and settled only at 22 us. In that window ok_n and o2 held their levels, and tail, da and db moved by under 30 mV. The extraction gave 12.0 fF from VBP to low_n, whose Metal3 tracks lay side by side across the cell. VBP now runs between VDDH and a shield track tied to VDDH, and low_n next to floor_mid and hold_mid, which are held while it falls. The new extraction gives 0.34 fF from VBP to low_n and 36.2 fF from VBP to VDDH; the cell grew to 89.98 x 54.45 um (4,899.4 um2). `signoff sim -j 2 signoff/bias_ref.toml bias_start --corner ss_cold,tt,ff_hot` then gave 17.96, 6.84 and 3.17 us (21.15, 10.36 and 6.39 us before). At ss_cold the last excursion beyond 5% is now a glitch of about 1 ns at 18.8 us, when VDDL_OK rises, down to 4.8 nA; the 100 us ramp gave 10.17 us.
