@@ -321,10 +321,12 @@ the bench's CPU time sound (estimated 4 to 10 minutes a corner).
        model be fitted there. The fault fails a row of the model bench by a
        figure (96 edges at ss_cold in the CI run, 16 at tt in an earlier
        run of the faults alone), not by a crash.
-     - Fault mirror_reversed (caught by row model_edges in the CI run). The
-       gap was closed later by fault clamp_crowbar, a circuit slip in
-       iso_clamp that leaves the array switching, lets the fit complete and
-       moves the fitted model's own energy past row model_energy.
+     - Fault mirror_reversed (caught by row model_edges in the CI run, and
+       aimed at row delay since, where no output crosses at ss_cold on a
+       patched copy). The gap was closed later by fault clamp_crowbar, a
+       circuit slip in iso_clamp that leaves the array switching, lets the
+       fit complete and moves the fitted model's own energy past row
+       model_energy.
    * - 22
      - A smooth threshold with state feedback keeps its hysteresis only if the
        hysteresis is several times the threshold's width, and an operating point

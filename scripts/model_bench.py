@@ -139,9 +139,11 @@ def detector_deck(env):
     lines += ["xbias vbp bias_ok vddh 0 bias_ref", "xdetector vddl vref vbp bias_ok vddl_ok vddh 0 vddl_detector",
               "xclamp stby vddl_ok iso pre_n vddh 0 iso_clamp", "ciso iso 0 30f", "cpre pre_n 0 15f"]
     vectors = "v(vddh) v(vddl) v(vref) v(bias_ok) v(vddl_ok) v(stby) v(iso) i(vhh) i(vll)"
-    # abstol a tenth of the default, since the branch currents are a few nA
+    # abstol a tenth of the default, since the branch currents are a few nA. A largest step of 250 ns
+    # instead of the 10 ns print step moved no detector figure by more than 0.2% at tt, ss_cold and
+    # ff_hot (the clamp delay at ff_hot), in a quarter of the CPU time; the edges set their own steps.
     lines += [".option abstol=1e-13", ".control", "set num_threads=1", f"save {vectors}",
-              f"tran 10n {DETECTOR_STOP * 1e6:g}u", "set wr_vecnames", "set wr_singlescale",
+              f"tran 10n {DETECTOR_STOP * 1e6:g}u 0 250n", "set wr_vecnames", "set wr_singlescale",
               f"wrdata waves.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

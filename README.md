@@ -175,5 +175,5 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | half_capacitor | bit 5's coupling capacitor drawn at 3 x 1.5 um | LVS of signoff/shifter_array.toml (area 4.5 against 9 um2) |
 | iso_narrow_pulldown | XMN5, the ISO buffer's output pull-down in iso_clamp, drawn at 0.6 um instead of 0.8 um | LVS of signoff/iso_clamp.toml ("XMN5 is sg13_lv_nmos W=0.8 L=0.13 in the schematic and W=0.6 L=0.13 in the layout") |
 | standby_gate | the standby switch gated from VDDL instead of CP, in the schematic and the layout | row standby_current of signoff/flusi.toml (30.5 uA against 300 nA at ff_hot in the CI run) |
-| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row model_edges of signoff/flusi.toml: in the CI run the model bench found 96 characterisation edges at ss_cold whose output did not follow, so it could not fit the model there; tt and ff_hot passed |
+| mirror_reversed | the mirror's ratio reversed (MP3 and MP4 exchange widths), in the schematic and the layout | row delay of signoff/flusi.toml: on a patched copy (`signoff sim signoff/flusi.toml delay`, 2026-12-23) the delay at tt rose from 4.04 to 20.3 ns, and at ss_cold no output crossed at all, so the row has no value there. Until 2026-12-23 the fault aimed at row model_edges (96 unswitched characterisation edges at ss_cold), which took three runs of the model bench; clamp_crowbar is the circuit slip that moves a figure of the fitted model |
 | clamp_crowbar | the PMOS of the PRE_N buffer's first inverter in iso_clamp gated from VSS instead of VDDL_OK, in the schematic and the layout, so it fights its NMOS while VDDL is present; the bank still works | row model_energy of signoff/flusi.toml: the model's own energy at tt was 913.1 fJ against 150 fJ in the CI run, with the model fitted |

@@ -53,7 +53,7 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | Model bench blocks | the slice and the detector | the extracted shifter_array, and bias_ref, vddl_detector and iso_clamp in one schematic run, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST | The array is the drawn block, and the bias and clamp set the detector's start-up and the clamp delay. |
 | Fit points | not given | the array at VDDL 0.45, 0.6, 0.8 and 1.0 V at the corner's temperature and at a second one (85 C, or 0 C at ff_hot), one point at a second VDDH, all eight bits toggling at 10 MHz for two measured cycles; VDDL 0.5 V is run but not fitted | The agreement row compares at 0.5 V, so that point must not be fitted. |
 | Model form | not given | each bit three equal lags with a delay of fixed + scale x VDDL / ln(1 + exp((VDDL - threshold) / (2 n Ut)))^2 for each edge direction, constants at two temperatures and interpolated, a VDDH coefficient, edge charges as parabolas in VDDL drawn at the rate of the first lag, an output source of 500 Ohm from VDDH; the detector a lag on a smooth threshold whose trip moves with its state; the clamp a lag on VDDL_OK and STBY | Event-free and smooth, so OpenVAF and ngspice give correct results. |
-| Fault mirror_reversed | moves the model's delay | caught by row model_edges | See below. |
+| Fault mirror_reversed | moves the model's delay | caught by row delay of the transistors (by row model_edges until 2026-12-23); fault clamp_crowbar moves the fitted model's energy | The faulty array cannot be fitted, so it never moved a figure of the model, and row model_edges took three runs of the model bench in CI. See below. |
 
 ## Rows added by the project
 
@@ -76,4 +76,4 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 | model_delay_spec | model.delay_ns | 25 ns | every corner: the model's own delay at VDDL 0.5 V, VDDH 1.08 V |
 | model_energy | model.energy_fj | 150 fJ | tt: the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V |
 
-The plan had the planted mirror fault move the model's delay. With the mirror reversed the extracted array's outputs stop following their inputs at 10 MHz at ss_cold and at tt at VDDL 0.45 V, so the model bench cannot fit the model there, and row model_edges catches the fault by its count of such edges. A second circuit fault, clamp_crowbar, moves a figure of the fitted model: the PMOS of the PRE_N buffer's first inverter takes its gate from VSS, the clamp draws about 54 uA from VDDH while the bank still works, and the model's own energy at tt goes past 150 fJ (row model_energy).
+The plan had the planted mirror fault move the model's delay. With the mirror reversed the extracted array's outputs stop following their inputs at 10 MHz at ss_cold and at tt at VDDL 0.45 V, so the model bench cannot fit the model there, and row model_edges caught the fault by its count of such edges. Since 2026-12-23 the fault aims at row delay, where at ss_cold no output crosses on a patched copy, because model_edges took three runs of the model bench in the faults check. A second circuit fault, clamp_crowbar, moves a figure of the fitted model: the PMOS of the PRE_N buffer's first inverter takes its gate from VSS, the clamp draws about 54 uA from VDDH while the bank still works, and the model's own energy at tt goes past 150 fJ (row model_energy).
