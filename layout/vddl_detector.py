@@ -30,9 +30,14 @@ TEXT = {"Metal3": (30, 25)}
 # The divider lies at the bottom under the MIM capacitors. Above it an NMOS row and a PMOS row
 # face each other across a channel of Metal3 tracks, one a net. The lower row reaches its tracks
 # in Metal2, the upper row and everything under the capacitors in Metal4.
-UNIT_BARS = 10              # rhigh bars of one 340 um divider unit
+UNIT_BARS = 10              # segments of one 340 um divider unit
 UNITS = 13
-BAR_L = 34.0
+BAR_L = 34.0                # the straight dummy bars at the ends
+# Each unit is one rhigh PCell of ten 32.94 um segments and nine bends, so the extraction holds the
+# schematic's 13 units and their 14 nodes instead of 130 bars and 131. Magic reads a unit as
+# 340.02 um, the schematic's length, and the kit's model, which counts each bend as 0.68 um, as
+# 335.5 um, 1.3% less at the same ratio.
+UNIT_SEGMENT_L = 32.94
 BAR_PITCH = 0.68
 JOG_Y = BAR_L + 1.2         # lowest Metal2 jog from the string's heads
 JOG_STEP = 0.45
@@ -352,45 +357,58 @@ class Row:
 
 # DIVIDER
 def draw_string(cell, channel):
-    """Bars joined in Metal1 at alternate ends, a dummy bar tied to VSS at each end. Every unit
-    has an even number of bars, so each unit node is a joint at the top."""
-    bar = pcell("rhigh", w="0.5u", l=f"{BAR_L}u", b="0", ps="0.18u")
-    count = UNITS * UNIT_BARS + 2
-    heads = [index * BAR_PITCH for index in range(count)]
-    for x in heads:
-        place(cell, bar, x, 0)
-    for index in range(1, count - 2):
-        y0, y1 = (-0.41, -0.15) if index % 2 == 1 else (BAR_L + 0.15, BAR_L + 0.41)
-        box(cell, "Metal1", heads[index] + 0.02, y0, heads[index + 1] + 0.48, y1)
-    for x in (heads[0], heads[-1]):
-        box(cell, "Metal1", x + 0.02, -0.41, x + 0.48, BAR_L + 0.41)
-    box(cell, "Metal1", heads[-2] + 0.02, BAR_L + 0.15, heads[-1] + 0.48, BAR_L + 0.41)
+    """The units side by side, each a bent PCell turned so that both its ends are at the top, joined
+    there in Metal1, and a dummy of two segments tied to VSS at each end. The segments of the units
+    keep one pitch. The PCell's second end has a notch of SalBlock, which may face another notch but
+    not a plain end, so the units alternate between the two turns that put both ends at the top. The
+    dummies' ends are plain, so the right one, beside the last unit's notch, stands a pitch further off."""
+    unit = pcell("rhigh", w="0.5u", l=f"{UNIT_SEGMENT_L}u", b=str(UNIT_BARS - 1), ps="0.18u")
+    dummy = pcell("rhigh", w="0.5u", l=f"{UNIT_SEGMENT_L}u", b="1", ps="0.18u")
+    pieces = [(dummy, 2, True)] + [(unit, UNIT_BARS, index % 2 == 1) for index in range(UNITS)] + [(dummy, 2, True)]
+    firsts, x = [], 0.0
+    for number, (piece, segments, turned) in enumerate(pieces):
+        if number == len(pieces) - 1:
+            x += BAR_PITCH  # the last unit ends notched, and the plain end of a dummy may not face it
+
+        width = (segments - 1) * BAR_PITCH + 0.5
+        turn = db.DTrans(db.DTrans.R180, db.DVector(x + width, BAR_L)) if turned else \
+            db.DTrans(db.DTrans.M0, db.DVector(x, BAR_L))
+        cell.insert(db.DCellInstArray(piece.cell_index(), turn))
+        firsts.append(x)
+        x += segments * BAR_PITCH
+    lasts = [first + (segments - 1) * BAR_PITCH for first, (_, segments, _) in zip(firsts, pieces)]
+    for left in range(len(pieces) - 1):         # units in series, the last one into the right dummy
+        if left > 0:
+            box(cell, "Metal1", lasts[left] + 0.02, BAR_L + 0.2, firsts[left + 1] + 0.48, BAR_L + 0.41)
+    for index in (0, len(pieces) - 1):          # each dummy's two ends together
+        box(cell, "Metal1", firsts[index] + 0.02, BAR_L + 0.2, lasts[index] + 0.48, BAR_L + 0.41)
 
     def node(index):
-        """The top joint after bar index of the string proper."""
-        return (heads[index + 1] + heads[index + 2] + 0.5) / 2
+        """The top joint after unit index."""
+        return (lasts[index + 1] + firsts[index + 2] + 0.5) / 2
 
     points = [
-        ("VSS", heads[0] + 0.25),
-        ("VDDL", heads[1] + 0.25),
-        ("seg", node(4 * UNIT_BARS - 1)),
-        ("tap", node(5 * UNIT_BARS - 1)),
-        ("VSS", heads[-1] + 0.25),
+        ("VSS", firsts[0] + 0.25),
+        ("VDDL", firsts[1] + 0.25),
+        ("seg", node(3)),
+        ("tap", node(4)),
+        ("VSS", lasts[-1] + 0.25),
     ]
     for index, (net, x) in enumerate(points):
         y = BAR_L + 0.28
         jog = JOG_Y + index * JOG_STEP
         via1(cell, x, y, across=True)
-        column = channel.free(x, 0.3, heads[-1] + 0.2)
+        column = channel.free(x, 0.3, lasts[-1] + 0.2)
         vertical(cell, "Metal2", x, y - 0.105, jog + 0.1)
-        box(cell, "Metal2", min(x, column) - 0.1, jog - 0.1, max(x, column) + 0.1, jog + 0.1)
+        # as tall as the pad, so that a column close beside the drop leaves no notch under the jog
+        box(cell, "Metal2", min(x, column) - 0.1, jog - 0.195, max(x, column) + 0.1, jog + 0.195)
         box(cell, "Metal2", column - 0.195, jog - 0.195, column + 0.195, jog + 0.195)
         cut(cell, "Via2", column, jog)
         box(cell, "Metal3", column - 0.195, jog - 0.195, column + 0.195, jog + 0.195)
         cut(cell, "Via3", column, jog)
         box(cell, "Metal4", column - 0.195, jog - 0.195, column + 0.195, jog + 0.195)
         channel.from_under(net, column, jog)
-    return heads[-1] + 0.7
+    return lasts[-1] + 0.7
 
 
 def draw_cap(cell, channel, top_net, bottom_net, w, l, x, y):

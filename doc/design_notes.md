@@ -924,7 +924,7 @@ The power_on figure comes from the 100 us ramp (17.203 against 17.202 us), where
 
 ### Floorplan
 
-vddl_detector is drawn by layout/vddl_detector.py in a cell of 89.98 x 54.03 um (4,861.6 um2, against the 5,000 um2 goal). The divider fills the lower 35 um. Each 340 um unit is folded into ten rhigh bars of 0.5 x 34 um at a pitch of 0.68 um, joined by Metal1 at alternate ends, so the 130 bars form one string whose unit nodes all come out at its top edge. A dummy bar at each end has both heads tied together and to VSS, and LVS drops it. The six MIM capacitors lie over the string in one band: XCTA, XCTS, XCL, XCOK and XCR side by side near its bottom, and XCH above XCTA, close to the hysteresis switch. Each plate is taken down to Metal4 beside or above its MIM.
+vddl_detector is drawn by layout/vddl_detector.py in a cell of 92.02 x 54.04 um (4,972.3 um2, against the 5,000 um2 goal; 89.98 x 54.03 um and 4,861.6 um2 as first drawn, see The divider as thirteen bent units below). The divider fills the lower 35 um. Each 340 um unit is one rhigh PCell of ten 0.5 x 32.94 um segments and nine bends at a pitch of 0.68 um, turned so that both its ends are at the top, and the units are joined there by Metal1, so every unit node comes out at the string's top edge. A dummy of two segments at each end has both ends tied together and to VSS, and LVS drops it. (As first drawn, each unit was ten separate bars of 0.5 x 34 um joined at alternate ends, 130 bars in all.) The six MIM capacitors lie over the string in one band: XCTA, XCTS, XCL, XCOK and XCR side by side near its bottom, and XCH above XCTA, close to the hysteresis switch. Each plate is taken down to Metal4 beside or above its MIM.
 
 Above the string are two device rows facing each other across a channel of 27 Metal3 tracks, one for each net:
 
@@ -988,4 +988,18 @@ The runs used `-j 1` so that two of them could share the two ngspice processes w
 - LVS first refused the schematic for its estimated wire loads, which were removed.
 - The first layout gave a rising trip inside the limits at every corner, but the falling trip at the same VDDL (tt 0.3622 V, ss_cold 0.3572 V, `signoff run -j 2 signoff/vddl_detector.toml` at commit 2718b90). A copy of the ss_cold deck that saved the nodes along the path showed VDDL_OK crossing half of VDDH seven times within 0.2 us at 615.4 us. o2 rose slowly through the NAND's threshold (0.55 V), and each rise of VDDL_OK pulled ok_b down, which through 0.9 fF of coupling took o2 25 mV back down (0.554 to 0.528 V). ok_n then rose from 0.46 to 0.67 V and VDDL_OK fell again. The tracks were reordered so that o2 lies between VDDH and VDDL_OK, whose rising edge helps it on, with ok_b and ok_n away from it, and XMN5, XMN10 and XMP10 were turned or moved so that fewer columns of ok_b and VDDL_OK run beside one of o2 or ok_n. o2 to ok_b fell from 0.90 to under 0.3 fF and o2 to VDDL_OK rose from 0.35 to 13.8 fF, while ok_n to VDDL_OK rose from 1.2 to 2.7 fF. The same deck on the new extraction (commit 843e567) then gave one clean crossing, at VDDL 0.3585 V.
 - With the extracted detector in the bank, op_converge_high_vddh fails at ss_cold (above). It is open.
+- The first DRC run of the bent divider gave Sal.e, Rhi.a, Rhi.d and Rhi.f where two PCells met. The kit's PCell draws its second end with a 0.05 um notch of SalBlock, which came 0.15 um from the next PCell's first contact (0.2 um needed), and the straight dummy bars, whose body starts 0.2 um higher than a bent unit's, left 0.02 um slivers of their heads under the unit's SalBlock. The units now alternate between the two turns that put both ends at the top, so a notched end faces a notched end and a plain end a plain one, the dummies are two-segment PCells with the units' profile, and the right dummy, beside the last unit's notched end, stands one pitch further off. A Metal2 notch (M2.b) under the new seg jog went when each jog was drawn as tall as its via pad.
 - bias_start (signoff/bias_ref.toml, extracted bias and detector) gave 21.15 us at ss_cold against 20 us, where the schematic detector had given 10.1 us. A copy of the ss_cold run that saved VBP, BIAS_OK, vbn and the detector's ok_n, o2, tail, da, db, low_n, vref_ok, ref_bias and hold_src (build/ of commit dc7ead4, not committed) showed the reference current within 0.1% of its final 5.52 nA at 12 us. Between 14 and 19 us low_n fell slowly from 1.07 V to 0 V, as vref_ok rose through XMN11's threshold, and VBP followed it down from 0.760 to 0.734 V, so the current rose to 13.4 nA at 18 us and settled only at 22 us. In that window ok_n and o2 held their levels, and tail, da and db moved by under 30 mV. The extraction gave 12.0 fF from VBP to low_n, whose Metal3 tracks lay side by side across the cell. VBP now runs between VDDH and a shield track tied to VDDH, and low_n next to floor_mid and hold_mid, which are held while it falls. The new extraction gives 0.34 fF from VBP to low_n and 36.2 fF from VBP to VDDH; the cell grew to 89.98 x 54.45 um (4,899.4 um2). `signoff sim -j 2 signoff/bias_ref.toml bias_start --corner ss_cold,tt,ff_hot` then gave 17.96, 6.84 and 3.17 us (21.15, 10.36 and 6.39 us before). At ss_cold the last excursion beyond 5% is now a glitch of about 1 ns at 18.8 us, when VDDL_OK rises, down to 4.8 nA; the 100 us ramp gave 10.17 us.
+
+### The divider as thirteen bent units
+
+The bank's DC solve with the extracted detector failed at ss_cold, VDDH 1.32 V, for code 0xA5 (signoff/pending, bank_extracted_detector). In a copy of that op run reduced to the code 0xA5 with no load, the same extraction with its 130 bars merged into the schematic's 13 units of 340 um (the floating capacitors of the removed nodes dropped, which a DC solve does not see) converged in dynamic gmin stepping, while the extraction as drawn fell back to ngspice's transient operating point. The divider was therefore redrawn as 13 bent PCells, one a unit, so that the extraction holds 15 rhigh devices (two of them dummies) and 663.6 fF of wiring capacitance in all, against 132 and 982.5 fF. The same reduced op case on the new extraction still failed, and so did a copy of it with the 13 bent units given the schematic's l = 340 um and no bends, which printed 'singular matrix: check node xdut.xbias.net_2_04_55', a node of bias_ref's extracted 48-bar string, and r3_cmc's warning that a bar of that string saw more than its vmax between terminal and body during the iterations. So the merged run's success does not show that the detector's bar count is the cause, and the solve appears to sit on a knife's edge; the cause is not traced.
+
+The bent divider was kept, as the extraction now has the schematic's structure and runs faster. All with the bent divider, at commit b90051c plus the layout change, 2026-12-23:
+
+| Run | Result | Before (130 bars, shielded VBP) |
+|---|---|---|
+| `signoff run -j 2 signoff/vddl_detector.toml` | DRC 0, LVS match, detector_rise 0.3632 (tt), 0.3585 (ss_cold), 0.3726 V (ff_hot), falls 0.3299, 0.3229, 0.3408 V, area 4,972.3 um2, SIGNOFF PASS in 84 s | the same trips to 0.1 mV, 4,899.4 um2, SIGNOFF PASS |
+| `signoff sim -j 3 signoff/bias_ref.toml bias_start --corner ss_cold,tt,ff_hot` | 17.94, 6.85, 3.18 us in 60 s of wall time | 17.96, 6.84, 3.17 us in 6 min 41 s with `-j 2` on a busier machine |
+
+The kit's model counts each bend as 0.68 um of length, so a unit simulates 1.3% shorter than the schematic's 340 um (335.5 um), at the same divider ratio.
