@@ -23,9 +23,10 @@ xclamp 0 vddl_ok iso pre_n vddh 0 iso_clamp
 * the branch currents are a few nA and one sample at ss_cold stopped at the rising trip without it.
 .option trtol=1 chgtol=1e-16 abstol=1e-13
 .save v(vddl) v(vddl_ok)
-* The 2 us print step is also the largest time step. Against 0.5 us it moved no trip by more than
-* 0.01 mV in 15 runs (three corners, four samples each and the nominal), with 55% fewer time points.
-.tran 2u 2100u
+* The 1 us print step is also the largest time step. Against 0.5 us it moved no trip by more than
+* 0.005 mV in all 93 runs of the rows (three corners, nominal and 30 samples), with 37% fewer time
+* points. A 2 us step stopped three samples at ss_cold with 'timestep too small' at node vref.
+.tran 1u 2100u
 
 * TRIPS
 * The first crossings count, so a VDDL_OK pulse during power-up reads as a trip at 0 V.

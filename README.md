@@ -100,7 +100,7 @@ bias_ref is drawn by layout/bias_ref.py in 33.2 x 71.0 um. Its source resistor t
 
 iso_clamp is drawn by layout/iso_clamp.py as seven gate columns, each a PMOS over an NMOS on one poly gate, between a VSS rail at the bottom and a VDDH rail at the top, with the signals on two Metal2 tracks across the gap. doc/iso_clamp.png shows it.
 
-vddl_detector is not drawn yet (signoff/pending).
+vddl_detector is drawn by layout/vddl_detector.py in 92.0 x 54.0 um. Its divider takes the lower 35 um as thirteen rhigh units, each one PCell of ten 32.94 um segments with nine bends, joined at the top edge, with a two-segment dummy at each end and the six MIM capacitors over it. Above it an NMOS row and a PMOS row face each other across a channel of 28 Metal3 tracks, one a net, with VBP between VDDH and a shield track tied to VDDH. The comparator's input pair stands as A B A between dummies, and each nmos_stack is eight series devices on one poly bar. doc/vddl_detector.png shows it.
 
 ## Ports
 
@@ -128,7 +128,7 @@ VDDL_OK waits for VREF, so the always-on domain must deliver VREF in time (revie
 | shifter_slice | one bit: INV_L1, coupling capacitor, mirror, keeper, standby switch, PRE_N devices, plate short, NOR output driver |
 | shifter_array | eight slices, drawn by layout/shifter_array.py |
 | bias_ref | self-biased PTAT reference on VDDH with 7.8 MOhm of rhigh, its start-up device and a BIAS_OK flag, drawn by layout/bias_ref.py |
-| vddl_detector | thirteen-unit rhigh divider with switched-tap hysteresis, whose switch gate is coupled to VDDL_OK and held weakly at DC, a PMOS-input comparator on VDDH against VREF, and a gate that holds VDDL_OK low until VREF is present |
+| vddl_detector | thirteen-unit rhigh divider with switched-tap hysteresis, whose switch gate is coupled to VDDL_OK and held weakly at DC, a PMOS-input comparator on VDDH against VREF, and a gate that holds VDDL_OK low until VREF is present, drawn by layout/vddl_detector.py |
 | iso_clamp | ISO = STBY or not VDDL_OK, PRE_N = VDDL_OK, buffered for eight slices, drawn by layout/iso_clamp.py |
 | nmos_stack | eight short NMOS in series, used as the NMOS pair of bias_ref and the mirrors of vddl_detector |
 | flusi_bank | top level |
@@ -150,10 +150,10 @@ The project needs:
 | Command | What it does |
 |---|---|
 | `make` | the whole-sequence bench (power-up, wake, pattern, standby, collapse) at the typical corner |
-| `make check` | the tests, `signoff run` on every configuration in signoff/, and the list of open items; this is what CI runs |
-| `make layout` | runs every script in layout/ into build/gds/ (the shifter array, bias_ref and iso_clamp); `make check` does this first |
+| `make check` | the tests, `signoff run` on every configuration in signoff/ (the bank's beside the leaves', which run one after another on LEAF_JOBS more cores, default 2, each into build/logs/), scripts/stand_in.py for what signoff cannot judge in the bank's run (below), and the list of open items; this is what CI runs |
+| `make layout` | runs every script in layout/ into build/gds/ (the shifter array, bias_ref, vddl_detector and iso_clamp); `make check` does this first |
 | `make lvs` | the kit's own KLayout LVS on the drawn array, in build/lvs/ |
-| `make layout-png` | doc/shifter_array.png, doc/bias_ref.png and doc/iso_clamp.png from the GDS |
+| `make layout-png` | doc/shifter_array.png, doc/bias_ref.png, doc/vddl_detector.png and doc/iso_clamp.png from the GDS |
 | `make crossings` | the short benches once at the crossed corners of crossings/flusi.toml, the yield bench with 20 mismatch samples at the three cold crossings and the hold with 10 at fs, 85 C, outside CI, logged to build/crossings.log; CROSSINGS_JOBS (default 3) sets the ngspice runs at a time |
 | `make toggle` | the highest input toggle rate at which every bit follows, at VDDL 0.45 and 0.5 V on the three cold crossings, outside CI, into build/toggle/toggle.md; TOGGLE_SAMPLES (default 6) sets the samples a corner |
 | `make model` | compiles model/flusi_bank.va into build/model/flusi_bank.osdi; `make check` does this first |

@@ -121,13 +121,14 @@ scripts/datasheet_table.py writes the table from a sign-off run. Its Source colu
 | op_converge | DC solves of the whole bank under the sign-off options, codes 0x00, 0xFF, 0x55 and 0xA5 with 0 to 60 fF from each IN to VSS; a solve fails when ngspice gives up, falls back to its transient operating point, or leaves VDDL_OK, an input or an output off the rail that the code asks for | at most 0 solves | 0 | 0 | 0 | 3 | extracted array | met |
 <!-- end of electrical table -->
 
-Each drawn leaf has its own configuration with one locked row, judged on its extracted layout with the blocks that feed it and the loads that it drives drawn as well. bias_start ran in the same CI run. The detector and clamp rows come from `signoff run` of their configurations on 2026-12-23 at commit 225692f, with every neighbour drawn and extracted (SIGNOFF PASS for both).
+Each drawn leaf has its own configuration with one locked row, judged on its extracted layout with the blocks that feed it and the loads that it drives drawn as well. The figures come from `.ci/run` on a fresh clone of commit b218029 on 2026-12-23, where all four leaf configurations gave SIGNOFF PASS.
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| bias_ref | bias_start: start-up time after VDDH at 90%, 1 us and 100 us ramps, the worse | at most 20 us | 10.36 us | 21.15 us | 6.39 us | unmet at ss_cold (Not met or not built) |
+| bias_ref | bias_start: start-up time after VDDH at 90%, 1 us and 100 us ramps, the worse | at most 20 us | 6.85 us | 17.94 us | 3.18 us | met |
 | vddl_detector | detector_rise: rising trip, quasi-static | 0.30 to 0.43 V | 0.3632 V | 0.3585 V | 0.3726 V | met |
-| iso_clamp | glitch: largest output glitch through a VDDL ramp and a 1 us collapse | at most 10% of VDDH | 2.36% | 3.23% | 1.72% | met |
+| shifter_array | delay: mean of rise and fall, worst bit, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 4.05 ns | 10.46 ns | 2.29 ns | met |
+| iso_clamp | glitch: largest output glitch through a VDDL ramp and a 1 us collapse | at most 10% of VDDH | 2.37% | 3.23% | 1.72% | met |
 
 ## Typical curves
 
@@ -219,11 +220,11 @@ Every cell is drawn, and each area below is the layout's bounding box as signoff
 
 | Cell | Area (um2) | Goal (um2) | Run |
 |---|---|---|---|
-| shifter_array | 1266.6 | 1,300 | `signoff run signoff/iso_clamp.toml`, 2026-12-23, commit 8253243 (the array is listed there as the clamp's load) |
-| bias_ref | 2357.5 | 3,000 | same |
-| vddl_detector | 4861.6 | 5,000 | `signoff run signoff/vddl_detector.toml`, 2026-12-23, commit 225692f |
-| iso_clamp | 63.8 | 100 | `signoff run signoff/iso_clamp.toml`, as above |
-| bank, sum of the leaves | 8549.5 | 10,000 | |
+| shifter_array | 1266.6 | 1,300 | `signoff run signoff/shifter_array.toml` in the CI run of commit b218029 |
+| bias_ref | 2357.5 | 3,000 | `signoff run signoff/bias_ref.toml`, same run |
+| vddl_detector | 4972.3 | 5,000 | `signoff run signoff/vddl_detector.toml`, same run (4861.6 as first drawn, with 130 straight bars and no VBP shield) |
+| iso_clamp | 63.8 | 100 | `signoff run signoff/iso_clamp.toml`, same run |
+| bank, sum of the leaves | 8660.2 | 10,000 | |
 
 The resistor strings take most of bias_ref and vddl_detector, and the MIM capacitors lie over them (design notes, Cell area, bias_ref layout and vddl_detector layout).
 
@@ -236,12 +237,12 @@ These items of signoff/pending, the project's list of what is unmet, concern the
 | delay_floor_mismatch | ss, 0 C, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples, extracted array | 28.2 to 39.8 ns; every sample gave a value and every bit followed | 25 ns | unmet after three recorded attempts |
 | in_load | load of one IN on the core, ff, 85 C, VDDL 1.0 V | 6.30 fF (3.97 fF at ss, 0 C, VDDL 0.45 V) | 5 fF | unmet at ff_hot |
 | crossing_delay_ss_cold_bcs | ss, 0 C, res and cap bcs, VDDL 0.45 V, VDDH 1.08 V, nominal devices, extracted array | 26.6 ns | 25 ns, a check beyond the specification | missed outside CI (`make crossings`) |
-| bank_extracted_detector | the bank's benches with the extracted detector: DC solve at ss, 0 C, VDDH 1.32 V | 14 of 28 solves failed | none may fail | the bank's rows run on the schematic detector; the detector alone is drawn and signed off |
+| bank_extracted_detector | the bank's benches with the extracted detector: DC solve at ss, 0 C, VDDH 1.32 V | on the 130-bar layout with VBP shielded, code 0xA5 fell back at 0 and 5 fF (the run was stopped there) while 0x00, 0xFF and 0x55 converged, at five to seven times the solve time; on the present bent divider the 0xA5 case at 0 fF still fell back (a reduced copy of the run) | none may fail | the bank's rows run on the schematic detector; the detector alone is drawn and signed off |
 
 At slow silicon and 0 C with VDDL at its lowest, the falling input is late: the core's own inverter takes IN down slowly, and INV_L1 does not turn B around until IN is close to 0 V. The keeper plays no part, since the delay is nearly the same at VDDH 1.08 V and 1.32 V (design notes, Delay at the bottom of VDDL). Every bit of the 20 samples at each of ss, sf and fs, 0 C followed every edge at 2 MHz, the specification's pattern rate, so the bank works there, only more slowly than the delay row asks. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 13.3 ns.
 
 The in_load limit was set for the bottom of VDDL, where each fF costs the core's inverter time, and there the load is 3.97 fF. At VDDL 1.0 V the gates of INV_L1 and MN3 are in strong inversion and load the core more, where it is also fast.
 
-crossing_delay_ss_cold_bcs is stricter than the specification, whose delay condition is VDDL 0.5 V, where the same crossing gives 10.2 ns. With the schematic detector the bank's DC solve converges at every sign-off corner, at VDDH 1.32 V at ss, 0 C and at every crossing. With the detector's extraction it fails at ss, 0 C with VDDH 1.32 V for codes 0x55 and 0xA5, so a bench there that simulates the drawn detector can start its supplies from 0 V in a transient until that is fixed.
+crossing_delay_ss_cold_bcs is stricter than the specification, whose delay condition is VDDL 0.5 V, where the same crossing gives 10.2 ns. With the schematic detector the bank's DC solve converges at every sign-off corner, at VDDH 1.32 V at ss, 0 C and at every crossing. With the detector's extraction it fails at ss, 0 C with VDDH 1.32 V for code 0xA5 (design notes, The divider as thirteen bent units), so a bench there that simulates the drawn detector can start its supplies from 0 V in a transient until that is fixed.
 
 A matching down-shifter bank is later work and is not part of this macro.

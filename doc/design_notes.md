@@ -346,12 +346,14 @@ A whole `signoff run signoff/flusi.toml` on a fresh clone of commit 62a974d (202
 
 | Bench | Change | Runs compared | Figures | Time points or CPU |
 |---|---|---|---|---|
-| detector | print step, and so the largest step, 2 us instead of 0.5 us | tt, ss_cold, ff_hot, each nominal and samples 1 to 4 (`signoff sim -j 2 --samples 4` on a scratch configuration) | rise_v and fall_v within 0.01 mV of the clone's in all 15 | 5,572 to 2,530 time points a run on average |
+| detector | print step, and so the largest step, 1 us instead of 0.5 us | all 93 runs of the rows: tt, ss_cold, ff_hot, each nominal and samples 1 to 30 (`signoff sim` of a scratch configuration with the changed deck, against one with 0.5 us, each on an otherwise idle machine) | rise_v and fall_v within 0.005 mV in all 93 | 5,572 to 3,523 time points a run on average; 39.8 to 31.1 CPU-minutes for the 93 |
 | vref_late | print step, and so the largest step, 200 ns instead of 20 ns | the same corners, samples 1 to 4 | ok_max_pct and partial_max_pct within 0.002 points, ok_final_pct equal, in all 12 | 14,181 to 15,057 time points a run before, 3,906 to 5,143 after |
 | model, detector run | largest step 250 ns instead of the 10 ns print step | tt, ss_cold, ff_hot, the clone's deck run by ngspice alone | every detector figure of the fit within 0.2% (largest: clamp_delay at ff_hot, 0.39 ns); trips within 0.001% | 155, 137, 134 s CPU before, 36, 34, 29 s after (38,933 to 4,762 time points at tt); a largest step of 100 ns gave 45 s |
 | fault mirror_reversed | aimed at row delay instead of model_edges | a patched worktree: `signoff sim -j 1 signoff/flusi.toml delay --corner tt`, then `--corner ss_cold` | delay 20.3 ns at tt (4.04 ns without the fault); at ss_cold no output crossed, so the row has no value | three runs of the delay bench instead of three of the model bench |
 
-A detector bench with the ramp twice as steep (1.2 mV/us) and a 1 us step moved the trips by up to 0.9 mV (rise) and 2.6 mV (fall) in the same 15 runs, so the ramp was kept.
+A detector bench with the ramp twice as steep (1.2 mV/us) and a 1 us step moved the trips by up to 0.9 mV (rise) and 2.6 mV (fall) in 15 runs (the three corners, nominal and samples 1 to 4), so the ramp was kept.
+
+- A 2 us step first moved no trip by more than 0.01 mV in those 15 runs, with 55% fewer time points, and was committed. In the CI run of commit b218029 three samples at ss_cold (16, 18 and 21) then stopped with 'timestep too small, trouble with node vref' at 0.60 to 0.64 ms, during the rising trip, so detector_rise_mismatch and detector_fall_mismatch had no value. signoff's spec check had stopped before those rows (flusi:spec:run), and scripts/stand_in.py failed CI on them. The 1 us step in the table above ran all 93 runs of the rows.
 
 ## Extracted wiring
 
