@@ -17,69 +17,66 @@ doc/datasheet.md is the datasheet: pins, operating conditions, electrical charac
 
 ## Results
 
-The figures in the two tables below come from the CI run of commit fb6b15c on 2026-12-22 (`.ci/run`, which ran `signoff run signoff/flusi.toml` and `signoff run signoff/shifter_array.toml` at the corners tt, ss_cold and ff_hot), when only the shifter array was drawn and bias_ref, vddl_detector and iso_clamp were schematics with estimated wire loads. The worst figure over the corners and samples that the row names is shown. Since then bias_ref and vddl_detector were shrunk and all three were drawn, and signoff/flusi.toml now simulates the array, bias_ref and iso_clamp from their extractions and vddl_detector from its schematic (signoff/pending, bank_extracted_detector). The CI run of this landing was not complete when these tables were written, so the figures that moved are given after the tables from the runs named there. signoff labels every row "on the schematic" while part of its netlist is, so the Source column says which blocks each figure rests on.
+The figures below come from the CI run of commit b6b6ff5 on 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, which ran `signoff run` on all five configurations at the corners tt, ss_cold and ff_hot). The worst figure over the corners and samples that the row names is shown. signoff/flusi.toml simulates the shifter array, bias_ref and iso_clamp from their extracted layouts and vddl_detector from its schematic (signoff/pending, bank_extracted_detector), and signoff labels every row of it "on the schematic" for that reason, so the Source column says which blocks each figure rests on. Each leaf's own configuration simulates it and its neighbours from their layouts.
+
+signoff 1.6c's spec check of signoff/flusi.toml stops at the locked row delay_floor_mismatch, whose out_of_reach records it reads as file paths (signoff/pending, flusi:spec:run). It writes its table of every row before it stops, and judges only the rows before that one, so the rows from detector_rise on and the three faults, which it compares with that stopped run, are held by scripts/stand_in.py (`make signoff`): every binding row that signoff did not judge must be met in signoff's own table of the run or stand in signoff/pending, and each fault's row must fail in signoff's own report of the planted copy. In this run the stand-in passed.
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
-| function_typical | system | whole sequence at tt | 0 errors | 0 | tt | extracted array |
-| function | system | whole sequence, every corner | 0 errors | 0 | all three | extracted array |
-| pattern | pattern | 100 cycles at 2 MHz, VDDL 0.45 V, every corner | 0 errors | 0 | all three | extracted array |
-| delay (shifter_array) | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 10.47 ns | ss_cold | extracted layout |
-| delay | delay | as above, in the bank's configuration | at most 25 ns | 10.34 ns | ss_cold | extracted array |
-| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 12.13 ns | tt | extracted array |
-| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 102.4 fJ | tt | extracted array |
-| standby_current | standby | whole bank, STBY high, inputs low, VDDL 0.5 V | at most 300 nA | 176.8 nA | ff_hot | extracted array |
-| hold | hold | 1 ms static high and low | at most 10% of VDDH | 0.00045% | ff_hot | extracted array |
-| wake | supply | VDDL 0 to 0.5 V in 1 us, from 90% to outputs correct | at most 2 us | 0.31 us | all three | extracted array |
-| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 2.57% | ss_cold | extracted array |
-| power_on | power_on | VDDH ramp in 1 us and 100 us, VDDL present | at most 20 us | 15.84 us | ss_cold | extracted array |
-| detector_rise | detector | rising trip, quasi-static | 0.30 to 0.43 V | 0.359 to 0.374 V | all three | schematic |
-| detector_fall | detector | rising minus falling trip | at least 1 mV | 32.2 mV | ss_cold | schematic |
-| detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.344 to 0.390 V | all three | schematic |
-| detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 30.4 mV | ss_cold | schematic |
-| model_delay | model | Verilog-A against transistors, VDDL 0.5 V, the corner's VDDH | at most 15% | 3.88% | ss_cold | model against extracted array |
+| function_typical | system | whole sequence at tt | 0 errors | 0 | tt | bank |
+| function | system | whole sequence, every corner | 0 errors | 0 | all three | bank |
+| pattern | pattern | 100 cycles at 2 MHz, VDDL 0.45 V, every corner | 0 errors | 0 | all three | bank |
+| delay (shifter_array) | delay | VDDL 0.5 V, VDDH 1.08 V, worst bit incl. first edge after a long low | at most 25 ns | 10.46 ns | ss_cold | extracted layout |
+| delay | delay | as above, in the bank's configuration | at most 25 ns | 10.34 ns | ss_cold | bank |
+| delay_low_vddl (stretch) | delay | VDDL 0.40 V, tt | at most 60 ns | 12.13 ns | tt | bank |
+| energy | energy | 10 MHz, VDDL 0.5 V, VDDH 1.2 V, per bit per cycle | at most 150 fJ | 102.3 fJ | tt | bank |
+| standby_current | standby | whole bank, 198.1 high, inputs low, VDDL 0.5 V | at most 300 nA | 198.1 nA | ff_hot | bank |
+| hold | hold | 1 ms static high and low | at most 10% of VDDH | 0.00045% | ff_hot | bank |
+| wake | supply | VDDL 0 to 0.5 V in 1 us, from 90% to outputs correct | at most 2 us | 0.36 us | ss_cold | bank |
+| glitch | supply | VDDL ramp and 1 us collapse | at most 10% of VDDH | 3.23% | ss_cold | bank |
+| power_on | power_on | VDDH ramp in 1 us and 100 us, VDDL present | at most 20 us | 16.55 us | ss_cold | bank |
+| detector_rise | detector | rising trip, quasi-static | 0.30 to 0.43 V | 0.3564 to 0.3717 V | all three | bank |
+| detector_fall | detector | rising minus falling trip | at least 1 mV | 29.6 mV | tt | bank |
+| detector_rise_mismatch | detector | 30 samples a corner | 0.30 to 0.43 V | 0.3426 to 0.3861 V | all three | bank |
+| detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 28.5 mV | ss_cold | bank |
+| model_delay | model | Verilog-A against transistors, VDDL 0.5 V, the corner's VDDH | at most 15% | 3.88% | ss_cold | model against the bank's array |
 
-The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
+"bank" is signoff/flusi.toml: extracted array, bias_ref and iso_clamp, schematic detector. The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
 
 Rows that the project added after its design reviews (doc/design_review.rst):
 
 | Row | Bench | Condition | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|---|---|
-| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 13.32 ns | ss_cold | extracted array |
-| delay_floor_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 28.2 to 39.8 ns, unmet | ss_cold | extracted array |
-| hold_mismatch | hold | 10 samples, 1 ms static high and low | at most 10% of VDDH | 0.00068% | ff_hot | extracted array |
-| rewake_stress | rewake | collapse and re-wake at VDDL 1.0 V, inputs high to low | at most 1.65 V | 1.45 V | tt | extracted array |
-| divider_lag | divider_step | VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.066 us | ff_hot | schematic |
-| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 2.39% | ss_cold | schematic |
-| vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 2.44% | ss_cold | schematic |
-| in_load | in_load | charge that one IN draws over a VDDL swing, divided by VDDL | at most 5 fF | 3.97 (ss_cold), 4.73 (tt), 6.30 fF (ff_hot), unmet at ff_hot | all three | extracted array |
-| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 98.5 nA | ff_hot | extracted array |
-| op_converge | op | DC solves of the bank, codes 0x00, 0xFF, 0x55, 0xA5, 0 to 60 fF on each IN | 0 failed solves | 0 of 28 | all three | extracted array |
-| model_edges | model | characterisation edges at 10 MHz, VDDL 0.45 to 1.0 V, two temperatures, that did not switch | 0 edges | 0 | all three | extracted array |
-| model_delay_spec | model | the model's own delay at VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 9.94 ns | ss_cold | model |
+| delay_mismatch | delay | 10 samples, VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 13.32 ns | ss_cold | bank |
+| delay_floor_mismatch | delay | 10 samples, VDDL 0.45 V, VDDH 1.32 V | at most 25 ns | 28.2 to 39.8 ns, unmet | ss_cold | bank |
+| hold_mismatch | hold | 10 samples, 1 ms static high and low | at most 10% of VDDH | 0.00068% | ff_hot | bank |
+| rewake_stress | rewake | collapse and re-wake at VDDL 1.0 V, inputs high to low | at most 1.65 V | 1.45 V | tt | bank |
+| hysteresis_ripple | hysteresis | VDDL 8 mV above the trip with 12 mV of ripple | exactly 1 edge | 1 | all three | bank |
+| divider_lag | divider_step | VDDL 0 to 0.5 V in 1 us | at most 0.3 us | 0.061 us | ff_hot | bank |
+| vref_late | vref_late | VREF 30 us after VDDH, VDDL at 0 V, 10 samples | at most 10% of VDDH | 3.44% | ss_cold | bank |
+| vref_late_partial_vddl | vref_late | as vref_late with VDDL parked at 0.1 V and 0.25 V | at most 10% of VDDH | 3.44% | ss_cold | bank |
+| in_load | in_load | charge that one IN draws over a VDDL swing, divided by VDDL | at most 5 fF | 3.97 fF (ss_cold), 4.73 fF (tt), 6.30 fF (ff_hot), unmet at ff_hot | all three | bank |
+| clamped_current | clamped | array clamped with VDDL 1.0 V and inputs high | at most 300 nA | 98.5 nA | ff_hot | bank |
+| op_converge | op | DC solves of the bank, codes 0x00, 0xFF, 0x55, 0xA5, 0 to 60 fF on each IN | 0 failed solves | 0 of 28 | all three | bank |
+| op_converge_high_vddh | op | as op_converge at ss_cold with VDDH 1.32 V | 0 failed solves | 0 of 28 | ss_cold | bank |
+| bias_loop | bias_loop | VDDH stepped by 20 mV, ringing of vbn | at most 10% | 0.0012% | ss_cold | bank |
+| model_edges | model | characterisation edges at 10 MHz, VDDL 0.45 to 1.0 V, two temperatures, that did not switch | 0 edges | 0 | all three | bank's array |
+| model_delay_spec | model | the model's own delay at VDDL 0.5 V, VDDH 1.08 V | at most 25 ns | 9.941 ns | ss_cold | model |
 | model_energy | model | the model's own energy at 10 MHz, VDDL 0.5 V, VDDH 1.2 V | at most 150 fJ | 102.3 fJ | tt | model |
 
-Figures after the bias, detector and clamp changes, from single runs on 2026-12-23 (`signoff sim signoff/flusi.toml BENCH`, each corner, extracted array and clamp, schematic bias and detector, commits 75fefac to 5c551f6, unless the row says otherwise):
+The leaves' own configurations, each on its extracted layout with its neighbours drawn and extracted, in the same run (all four SIGNOFF PASS):
 
-| Row | Worst figure | Corner | Run |
-|---|---|---|---|
-| standby_current | 198.3 nA | ff_hot | with the 340 um divider units, commit 5c551f6 |
-| power_on | 17.2 us | ss_cold | commit 4b7cc85 and later |
-| wake, glitch | 0.42 us, 3.23% of VDDH | ss_cold | commit 60924b5 |
-| detector_rise, detector_fall | 0.3565 to 0.3717 V, at least 29.6 mV | all three | commit 60924b5 |
-| detector_rise_mismatch, detector_fall_mismatch | 0.3423 to 0.3817 V, at least 29.0 mV | all three, 30 samples | commit 60924b5 |
-| divider_lag | 0.063 us | ff_hot | commit 5c551f6 |
-| vref_late, vref_late_partial_vddl | 2.96%, 3.00% of VDDH | ss_cold, 10 samples | commit 75fefac |
-| op_converge, op_converge_high_vddh | 0 of 28 | every corner, and ss_cold at VDDH 1.32 V | commit 60924b5 |
-| bias_loop (new) | 0.00081% | ss_cold | commit 75fefac |
-| hysteresis_ripple (new) | 1 edge | every corner | commit 60924b5; the circuit before the review's fix gave 55 edges at ff_hot |
-| bias_start (signoff/bias_ref.toml) | 21.15 us, unmet | ss_cold | extracted bias and detector, CI run of 617ec2d |
-| detector_rise (signoff/vddl_detector.toml) | 0.3585 to 0.3726 V | all three | extracted detector, bias and clamp, commit 225692f |
-| glitch (signoff/iso_clamp.toml) | 3.23% of VDDH | ss_cold | extracted clamp, array, bias and detector, commit 225692f |
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| signoff/bias_ref.toml | bias_start: start-up after VDDH at 90%, the worse of a 1 us and a 100 us ramp | at most 20 us | 6.85 us | 17.94 us | 3.18 us |
+| signoff/vddl_detector.toml | detector_rise | 0.30 to 0.43 V | 0.3632 V | 0.3585 V | 0.3726 V |
+| signoff/iso_clamp.toml | glitch | at most 10% of VDDH | 2.37% | 3.23% | 1.72% |
+| signoff/shifter_array.toml | delay | at most 25 ns | 4.053 ns | 10.46 ns | 2.289 ns |
 
-The open items of signoff/pending are a tool item, flusi:spec:run (signoff 1.6c reads the locked floor row's out_of_reach records as file paths and its spec check stops on them, so in that run the rows after it were not judged), delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, bias_start at ss_cold with the drawn detector as the reference's load, the bank on the drawn detector, the CI time and the down-shifter bank. signoff/shifter_array.toml, signoff/vddl_detector.toml and signoff/iso_clamp.toml gave SIGNOFF PASS in the runs named, and signoff/bias_ref.toml SIGNOFF OPEN.
+The open items of signoff/pending are the tool items flusi:spec:run and flusi:faults:* (above), delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, crossing_delay_ss_cold_bcs outside CI, the bank on the drawn detector (its DC solve at ss_cold with VDDH 1.32 V), the CI time and the down-shifter bank.
 
 The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) met every row but two checks in their last whole run (2026-12-22, commit 290861f). At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies), which stays listed in signoff/pending. At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed then in 21 of 28 cases. With the detector's new hysteresis gate it gave 0 of 28 at all seven crossings in the runs of the detector's shrink, and again at ss_cold_wcs after the review's fix of that gate (`signoff sim crossings/flusi.toml op`, 2026-12-23, schematic detector and bias, extracted array and clamp). The other crossing runs were not repeated after the bias and detector changes.
+
 
 ## Layout
 
@@ -164,7 +161,7 @@ The project needs:
 
 signoff/pending lists everything that is not met or not built yet.
 
-The whole of CI (`.ci/run`, which ends in `make check`) took 37 minutes 58 seconds on 8 cores on 2026-12-22 at commit fb6b15c, in a fresh clone with an empty HOME. The benches have since been cut where a measurement showed that their figures do not move (doc/design_notes.md, Bench run time), and three configurations were added. An earlier CI run of commit 225692f spent 13 minutes on signoff/bias_ref.toml before bias_start got its longer steps (3.3 minutes in the run of 617ec2d). The CI run of commit 617ec2d had not finished when this was written, so the time of a whole run stands open (signoff/pending, ci_time).
+The whole of CI (`.ci/run`, which ends in `make check`) took 26 minutes 5 seconds on 8 cores (172.6 CPU-minutes) on 2026-12-23 at commit b6b6ff5, in a fresh clone with an empty HOME, against the 30 minutes that CI aims at (37 minutes 58 seconds at commit fb6b15c). The benches were cut where a measurement showed that their figures do not move (doc/design_notes.md, Bench run time), and the leaves' configurations run beside the bank's. The spec check of signoff/flusi.toml took 1,269 s and its faults 253 s. The pattern bench took 12.6 minutes at ss_cold in that run (10.7 at tt and ff_hot), over the 10 minutes that a bench aims at (signoff/pending, ci_time).
 
 ## Planted faults
 
