@@ -369,7 +369,6 @@ def draw_string(cell, channel):
     for number, (piece, segments, turned) in enumerate(pieces):
         if number == len(pieces) - 1:
             x += BAR_PITCH  # the last unit ends notched, and the plain end of a dummy may not face it
-
         width = (segments - 1) * BAR_PITCH + 0.5
         turn = db.DTrans(db.DTrans.R180, db.DVector(x + width, BAR_L)) if turned else \
             db.DTrans(db.DTrans.M0, db.DVector(x, BAR_L))
@@ -377,9 +376,8 @@ def draw_string(cell, channel):
         firsts.append(x)
         x += segments * BAR_PITCH
     lasts = [first + (segments - 1) * BAR_PITCH for first, (_, segments, _) in zip(firsts, pieces)]
-    for left in range(len(pieces) - 1):         # units in series, the last one into the right dummy
-        if left > 0:
-            box(cell, "Metal1", lasts[left] + 0.02, BAR_L + 0.2, firsts[left + 1] + 0.48, BAR_L + 0.41)
+    for left in range(1, len(pieces) - 1):      # units in series, the last one into the right dummy
+        box(cell, "Metal1", lasts[left] + 0.02, BAR_L + 0.2, firsts[left + 1] + 0.48, BAR_L + 0.41)
     for index in (0, len(pieces) - 1):          # each dummy's two ends together
         box(cell, "Metal1", firsts[index] + 0.02, BAR_L + 0.2, lasts[index] + 0.48, BAR_L + 0.41)
 
