@@ -655,3 +655,25 @@ late VREF, VDDH steps over 20 mV, or anything on the layout.
      - None. The bias resistor's length was chosen between this margin and
        the standby current at ff, 85 C (design notes, Bias reference shrink).
      - Row power_on at every corner.
+
+The bank on the drawn detector
+------------------------------
+
+A transient run of the whole bank with all four leaves from their extraction,
+which no bench of the project makes, showed this case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - With the drawn detector the bank fails the wake row at ss_cold: o2,
+       vref_ok and low_n carry their wiring capacitance.
+     - high
+     - None yet; the bank's rows run on the detector's schematic.
+     - No row; signoff/pending, bank_extracted_detector.

@@ -41,7 +41,7 @@ signoff 1.6c's spec check of signoff/flusi.toml stops at the locked row delay_fl
 | detector_fall_mismatch | detector | 30 samples a corner | at least 1 mV | 28.5 mV | ss_cold | bank |
 | model_delay | model | Verilog-A against transistors, VDDL 0.5 V, the corner's VDDH | at most 15% | 3.88% | ss_cold | model against the bank's array |
 
-"bank" is signoff/flusi.toml: extracted array, bias_ref and iso_clamp, schematic detector. The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
+"bank" is signoff/flusi.toml: extracted array, bias_ref and iso_clamp, schematic detector. The first delay row is the array's own configuration (signoff/shifter_array.toml), where the input inverters and load buffers are extracted from the kit's layout as well. It holds the specification's delay row on the extracted layout. The wake and power_on figures and the detector's timing hold for the detector's schematic. With the drawn detector the wake row fails at ss_cold. power_on includes the wait for VREF, which its bench brings up 1 us after the end of the VDDH ramp (see the VREF rules under Ports).
 
 Rows that the project added after its design reviews (doc/design_review.rst):
 
@@ -73,7 +73,7 @@ The leaves' own configurations, each on its extracted layout with its neighbours
 | signoff/iso_clamp.toml | glitch | at most 10% of VDDH | 2.37% | 3.23% | 1.72% |
 | signoff/shifter_array.toml | delay | at most 25 ns | 4.053 ns | 10.46 ns | 2.289 ns |
 
-The open items of signoff/pending are the tool items flusi:spec:run and flusi:faults:* (above), delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, crossing_delay_ss_cold_bcs outside CI, the bank on the drawn detector (its DC solve at ss_cold with VDDH 1.32 V), the CI time and the down-shifter bank.
+The open items of signoff/pending are the tool items flusi:spec:run and flusi:faults:* (above), delay_floor_mismatch, where every sample is late on its falling input but none is stuck (doc/design_notes.md, Delay at the bottom of VDDL), in_load at ff_hot, where INV_L1 and MN3 are in strong inversion at VDDL 1.0 V, crossing_delay_ss_cold_bcs outside CI, the bank on the drawn detector (its DC solve at ss_cold with VDDH 1.32 V; the bank's rows run on the schematic detector, and with the drawn detector the wake row fails at ss_cold), the CI time and the down-shifter bank.
 
 The crossed corners outside CI (`make crossings`, doc/design_notes.md, Crossings) met every row but two checks in their last whole run (2026-12-22, commit 290861f). At ss, 0 C with res and cap at bcs and VDDL 0.45 V the array's delay is 26.6 ns against the 25 ns that the crossing applies beyond the specification (10.2 ns at the delay row's own supplies), which stays listed in signoff/pending. At ss, 0 C with VDDH 1.32 V and res and cap at wcs the bank's DC solve failed then in 21 of 28 cases. With the detector's new hysteresis gate it gave 0 of 28 at all seven crossings in the runs of the detector's shrink, and again at ss_cold_wcs after the review's fix of that gate (`signoff sim crossings/flusi.toml op`, 2026-12-23, schematic detector and bias, extracted array and clamp). The other crossing runs were not repeated after the bias and detector changes.
 
@@ -116,7 +116,7 @@ VDDL_OK waits for VREF, so the always-on domain must deliver VREF in time (revie
 
 - VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V. A slower VREF edge with VDDL parked just below the trip window can release the clamp.
 - VREF is present at least 5 us before VDDL starts to rise, for the wake time.
-- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time. VDDL_OK follows VREF by about 6 us at ss, 0 C.
+- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time, which then holds for the detector's schematic only. VDDL_OK follows VREF by about 6 us at ss, 0 C on the detector's schematic, and far longer on the drawn detector.
 
 ## Cells
 

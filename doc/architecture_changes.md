@@ -44,7 +44,7 @@ With the VREF gate, the detector needs its reference in time, so the bank's inte
 
 - VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V.
 - VREF is present at least 5 us before VDDL starts to rise, for the wake time to hold.
-- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time to hold. VDDL_OK follows VREF by about 4 us, so the power-on budget line of 10 us no longer applies when VREF comes after VDDH.
+- VREF starts to rise within 11 us of VDDH reaching 90%, for the power-on time to hold, which it does for the detector's schematic only. VDDL_OK follows VREF by about 4 us on the detector's schematic, and far longer on the drawn detector, so the power-on budget line of 10 us no longer applies when VREF comes after VDDH.
 
 ## Model
 

@@ -2,7 +2,7 @@
 
 Flusi carries eight signals from a power-gated near-threshold core (VDDL, 0.45 to 1.0 V) into a 1.2 V always-on domain (VDDH, 1.08 to 1.32 V). Each bit is a capacitor-coupled up-level shifter with an NMOS standby switch, built from sg13_lv MOS and a cap_cmim coupling capacitor. A VDDL-presence detector and an isolation clamp, shared by the eight bits, hold every output low while VDDL is absent or standby is asserted. When VDDL returns, each bit takes its state from its static input.
 
-The bank is a transistor-level hard macro. The eight slices with their capacitors are drawn as one matched array, and the bias, detector and clamp are delivered as schematics. Flusi has no clocked logic: the clamp is a static transistor-level gate inside the bank, so there is no logic testbench, reset test, OpenROAD flow or logic fault.
+The bank is a transistor-level hard macro. The eight slices with their capacitors are drawn as one matched array; the bias, detector and clamp are drawn as cells of their own, and the bank's benches simulate the detector from its schematic. Flusi has no clocked logic: the clamp is a static transistor-level gate inside the bank, so there is no logic testbench, reset test, OpenROAD flow or logic fault.
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ The characterisation drives each input from an sg13g2_inv_1 on VDDL and feeds VR
 
 The toggle rates are the highest at which every bit followed every edge, on the extracted array driven by sg13g2_inv_1, with 20 mismatch samples at each of ss, sf and fs, 0 C, VDDH 1.32 V (`make toggle TOGGLE_SAMPLES=20` on 2026-12-22 at commit 290861f; design notes, Toggle rate). At VDDL 0.45 V one bit lost two edges at 6.4 MHz. At 0.5 V the first search stopped on a simulator failure in one sf sample at 16 MHz, which the tighter truncation control of the yield bench removed. With it, 20 MHz followed at every corner and sample, and 25 MHz lost one edge at ss (design notes, Toggle rate, runs of 2026-12-23). Above 0.5 V the toggle search has not been run. There the model bench's characterisation of the CI run named under Electrical characteristics toggles all eight bits at 10 MHz at VDDL 0.6, 0.8 and 1.0 V at tt, ss_cold and ff_hot and two temperatures each, with nominal devices only, and every output followed (row model_edges), which is what the last row of the table rests on.
 
-Two rows are not met inside these ranges (Not met or not built). At slow silicon and 0 C with VDDL 0.45 V the delay under mismatch is up to 39.8 ns against 25 ns, set by the falling input, and every bit still follows its input there at the rates above. At VDDL 1.0 V and ff, 85 C each input loads the core with 6.3 fF against 5 fF.
+Two rows are not met inside these ranges on the bank's benches, and with the drawn detector the wake row fails as well (Not met or not built). At slow silicon and 0 C with VDDL 0.45 V the delay under mismatch is up to 39.8 ns against 25 ns, set by the falling input, and every bit still follows its input there at the rates above. At VDDL 1.0 V and ff, 85 C each input loads the core with 6.3 fF against 5 fF.
 
 Between the detector's falling trip (0.31 to 0.36 V over the corners and mismatch samples) and 0.45 V, VDDL_OK can still be high, but the bits are not characterised there and may not follow their inputs. The core must keep VDDL at 0.45 V or more while it drives the inputs, or assert STBY.
 
@@ -55,7 +55,7 @@ The detector needs its reference in time, so the always-on domain must keep thes
 
 - VREF rises from 0 to 0.2 V within 1 us, or is present before VDDL leaves 0 V.
 - VREF is present at least 5 us before VDDL starts to rise, so that the wake time holds.
-- VREF starts to rise within 11 us of VDDH reaching 90%, so that the power-on time holds. VDDL_OK follows VREF by about 4 us.
+- VREF starts to rise within 11 us of VDDH reaching 90%, so that the power-on time holds, for the detector's schematic only. VDDL_OK follows VREF by about 4 us on the detector's schematic, and far longer on the drawn detector.
 
 STBY may be asserted and released at any time while VDDH is up. The outputs follow it through iso_clamp within 0.31 to 0.57 ns over the corners (STBY to ISO, from the model bench's block run on the schematic clamp). The bank needs no order between VDDH and VDDL: VDDL may be present or absent while VDDH ramps, and outputs stay low until the detector has decided.
 
@@ -84,7 +84,7 @@ MP2 and the pull-down conduct together while CP passes through the middle of its
 
 Every row of the specification and every row that the project added to signoff/flusi.toml, from two sign-off runs: `signoff run signoff/shifter_array.toml` (the delay row on the drawn array alone, with the input drivers and load buffers from the kit's layout) and `signoff run signoff/flusi.toml` (every other row). The table below comes from the CI run of commit b6b6ff5 on 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, `python3 scripts/datasheet_table.py` on its build folders), which gave SIGNOFF PASS for the array and SIGNOFF OPEN for the bank. signoff's spec check of the bank stops at the locked row delay_floor_mismatch (signoff/pending, flusi:spec:run) after writing its table, so the rows from detector_rise on were held by scripts/stand_in.py to signoff's own table of that run, and met. Min, Typ and Max run over the corners and mismatch samples that the row names, and Typ is the tt figure where the row has one. Values counts the figures behind them. The rows of the leaves' own configurations follow the table.
 
-scripts/datasheet_table.py writes the table from a sign-off run. Its Source column now follows signoff/flusi.toml as it stands: the shifter array, bias_ref and iso_clamp from their extracted layouts (Magic, capacitance only) and vddl_detector from its schematic, since the bank's DC solve does not yet converge everywhere with its extraction (Not met or not built). signoff's own table labels such rows "schematic", because part of the netlist is. "Model" means the Verilog-A model, fitted at the same corner to block simulations of those netlists.
+scripts/datasheet_table.py writes the table from a sign-off run. Its Source column now follows signoff/flusi.toml as it stands: the shifter array, bias_ref and iso_clamp from their extracted layouts (Magic, capacitance only) and vddl_detector from its schematic, since the bank's DC solve does not yet converge everywhere with its extraction (Not met or not built). signoff's own table labels such rows "schematic", because part of the netlist is. "Model" means the Verilog-A model, fitted at the same corner to block simulations of those netlists. The wake and power_on figures and the detector's timing hold for the detector's schematic. With the drawn detector the wake row fails at ss_cold.
 
 <!-- electrical table: generated by scripts/datasheet_table.py, do not edit -->
 | Row | Condition | Limit | Min | Typ | Max | Values | Source | Status |
@@ -195,6 +195,8 @@ The detector's block run in the same sign-off run gives these figures, which the
 | STBY to ISO (ns) | 0.40 | 0.57 | 0.31 |
 | quiescent current of bias, detector and clamp, VDDL 0.5 V, from VDDH / VDDL (nA) | 45.7 / 35.7 | 37.0 / 26.8 | 67.5 / 54.6 |
 
+These decision times are the schematic's. The drawn detector decides several times more slowly, so the model, which takes them as its parameters, wakes and clamps sooner than the drawn bank.
+
 The trips of this run lie within 5 mV of the detector bench's, whose ramp is slower (0.6 mV/us). The sign-off rows take the detector bench.
 
 `make long` runs the model fitted at tt through sequences too long for CI (design notes, "Long sequences on the model"). After a 10 s standby with VDDL collapsed, VDDL_OK rises 281 ns after VDDL reaches 90% and the outputs are correct 0.44 ns after STBY is released, with no output above 0.000% of VDDH during the standby. With VDDL parked at either trip for 1 s, VDDL_OK changes once and no more. With VDDH powered up and VDDL absent for 1 s, VDDL_OK and the outputs stay at 0. The model has no leakage and no noise, so these runs say nothing about drift over seconds or chatter at a trip.
@@ -240,7 +242,7 @@ These items of signoff/pending, the project's list of what is unmet, concern the
 | delay_floor_mismatch | ss, 0 C, VDDL 0.45 V, VDDH 1.32 V, 10 mismatch samples, extracted array | 28.2 to 39.8 ns; every sample gave a value and every bit followed | 25 ns | unmet after three recorded attempts |
 | in_load | load of one IN on the core, ff, 85 C, VDDL 1.0 V | 6.30 fF (3.97 fF at ss, 0 C, VDDL 0.45 V) | 5 fF | unmet at ff_hot |
 | crossing_delay_ss_cold_bcs | ss, 0 C, res and cap bcs, VDDL 0.45 V, VDDH 1.08 V, nominal devices, extracted array | 26.6 ns | 25 ns, a check beyond the specification | missed outside CI (`make crossings`) |
-| bank_extracted_detector | the bank's benches with the extracted detector: DC solve at ss, 0 C, VDDH 1.32 V | on the 130-bar layout with VBP shielded, code 0xA5 fell back at 0 and 5 fF (the run was stopped there) while 0x00, 0xFF and 0x55 converged, at five to seven times the solve time; on the present bent divider the 0xA5 case at 0 fF still fell back (a reduced copy of the run) | none may fail | the bank's rows run on the schematic detector; the detector alone is drawn and signed off |
+| bank_extracted_detector | the bank's benches with the extracted detector: DC solve at ss, 0 C, VDDH 1.32 V, and the wake row | on the 130-bar layout with VBP shielded, code 0xA5 fell back at 0 and 5 fF (the run was stopped there) while 0x00, 0xFF and 0x55 converged, at five to seven times the solve time; on the present bent divider the 0xA5 case at 0 fF still fell back (a reduced copy of the run) | no DC solve may fail; wake at most 2 us | the bank's rows run on the schematic detector; with the drawn detector the wake row fails at ss_cold |
 
 At slow silicon and 0 C with VDDL at its lowest, the falling input is late: the core's own inverter takes IN down slowly, and INV_L1 does not turn B around until IN is close to 0 V. The keeper plays no part, since the delay is nearly the same at VDDH 1.08 V and 1.32 V (design notes, Delay at the bottom of VDDL). Every bit of the 20 samples at each of ss, sf and fs, 0 C followed every edge at 2 MHz, the specification's pattern rate, so the bank works there, only more slowly than the delay row asks. At VDDL 0.5 V and VDDH 1.08 V, the specification's delay condition, the same ten samples give at most 13.3 ns.
 
